@@ -1,0 +1,5 @@
+* lumped inductor, Q 10 at 2.44 GHz
+.subckt ikalna_ind a b l=1n
+l1 a mid {l}
+r1 mid b {2*3.14159265*2.44e9*l/10}
+.ends ikalna_ind
