@@ -1,19 +1,75 @@
 SHELL := /bin/bash
 XSCHEM ?= xschem
+PYTHON ?= python3
 LEAVES := ikalna_pair ikalna_bias ikalna_att ikalna_det ikalna_cmp
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist clean
+.PHONY: all netlist rtl test unit logic signoff check demo sweep pd-abort det-mismatch clean
 
-all: netlist
+all: netlist rtl
 
 netlist: $(NETLISTS)
 
-# xschem needs its own folder under HOME, and memory undo, when runs start together
+# xschem needs its own folder under HOME, and memory undo when several runs start together
 build/sch/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# the co-simulation image holds the rtl alone, since the icarus shim binds the first top module
+rtl: build/seq/ikalna_seq.vvp
+
+build/seq/ikalna_seq.vvp: rtl/ikalna_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $<
+
+build/seq/ikalna_seq_tb.vvp: rtl/ikalna_seq.sv tb/ikalna_seq_tb.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+
+logic: build/seq/ikalna_seq_tb.vvp
+	vvp -n $<
+	TMPDIR=/tmp yosys -q -p 'read_slang rtl/ikalna_seq.sv; synth -top ikalna_seq; check -assert'
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit logic
+
+# sign-off on every configuration; OPEN exits 0, FAIL and ERROR stop the run
+signoff: all
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+	@$(PYTHON) tools/bench_times.py $(CONFIGS)
+
+check: test signoff
+
+# sizing sweep around the chosen point, not in CI
+sweep:
+	$(PYTHON) sweep/lna_sweep.py --corners tt,ss_hot \
+	  --grid w1=120,150,180 --grid cex=350e-15,450e-15,550e-15 --grid lg=5e-9,6e-9,7e-9 \
+	  --grid ls=0.6e-9,0.8e-9,1.0e-9 > sweep/results.txt
+	@echo "wrote sweep/results.txt"
+
+# runs outside ci, recorded in doc/runs with the command that made them
+pd-abort: all
+	@mkdir -p doc/runs
+	@set -o pipefail; { echo "# made by: make pd-abort (signoff sim runs/extra.toml pd_abort --corner tt)"; \
+	  signoff sim runs/extra.toml pd_abort --corner tt -j 1 --out build/extra/pd_abort; } | tee doc/runs/pd_abort.txt
+
+det-mismatch: all
+	@mkdir -p doc/runs
+	@set -o pipefail; { echo "# made by: make det-mismatch (signoff sim runs/extra.toml det_zero --corner tt --samples 30)"; \
+	  signoff sim runs/extra.toml det_zero --corner tt --samples 30 -j 3 --out build/extra/det_zero; } | tee doc/runs/det_mismatch.txt
+
+# the main job: the whole circuit through its test sequence at typical, with S21 and NF
+demo: all
+	signoff sim signoff/ikalna.toml sequence sparam noise --corner tt -j 3 --out build/demo
 
 clean:
 	rm -rf build

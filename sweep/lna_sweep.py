@@ -182,7 +182,7 @@ def main():
     parser.add_argument("--set", action="append", default=[], help="name=value, fixed")
     parser.add_argument("--grid", action="append", default=[], help="name=v1,v2,...")
     parser.add_argument("--corners", default="tt,ss_hot")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
 
     base = dict(DEFAULT)
@@ -210,6 +210,8 @@ def main():
         results = list(pool.map(lambda job: run_point(*job), jobs))
 
     names = [name for name, _ in axes]
+    print("# made by: sweep/lna_sweep.py " + " ".join(sys.argv[1:]))
+    print("# fixed: " + " ".join(f"{name}={base[name]:g}" for name in base if name not in names))
     print(" ".join(f"{n:>9}" for n in names) + "  corner   idd_ma  s21_db  s11_db   nf_db   k_min delta_max  rd_ohm  ok")
     for index, point in enumerate(points):
         chunk = results[index * len(corners):(index + 1) * len(corners)]
