@@ -21,10 +21,10 @@ schematic.mos("pfet", "MIPP", -250, -560, "pins_b", "pins_on", "vdd", 1, 0.15, 1
 schematic.mos("nfet", "MIPN", -250, -460, "pins_b", "pins_on", "vss", 0.5, 0.15, 1)
 
 # reference branch
-schematic.text(-400, -360, "reference, id = (vdd - vgs) / (4 rload)")
+schematic.text(-400, -360, "reference, id = (vdd - vgs) / (5 rload), so the typical part reads 10")
 schematic.mos("pfet", "MREN", -400, -300, "reftop", "en_b", "vdd", 4, 0.15, 1, "ron under 1% of rref")
-chain = ["reftop", "refm1", "refm2", "refm3", "vbias"]
-for index in range(4):
+chain = ["reftop", "refm1", "refm2", "refm3", "refm4", "vbias"]
+for index in range(5):
     schematic.poly(f"RREF{index}", -250 + 80 * index, -300, chain[index], chain[index + 1], 1.41, LOAD_LENGTH)
 schematic.mos("nfet", "MREF", -400, -150, "vbias", "vbias", "vss", WIDTH, LENGTH, FINGERS,
               "diode, same as signal device")
@@ -43,7 +43,7 @@ for side, x, tap, gate, filtered, output, title in halves:
     schematic.mim(f"CFA{side}", x + 400, -560, filtered, "vdd", 19.4, "filter, 1.5 pf with cfb, tau 75 ns")
     schematic.mim(f"CFB{side}", x + 500, -560, filtered, "vdd", 19.4)
     schematic.mos("nfet", f"M{side}", x, -350, filtered, gate, "vss", WIDTH, LENGTH, FINGERS,
-                  "5 uA, weak inversion; wl set by offset")
+                  "4 uA, weak inversion; wl set by offset")
     schematic.mos("nfet", f"MTN{side}", x + 200, -350, output, "pins_on", filtered, 2, 0.15, 1, "pin gate")
     schematic.mos("pfet", f"MTP{side}", x + 350, -350, output, "pins_b", filtered, 2, 0.15, 1)
     schematic.wire(f"CW{side}", x + 500, -350, gate, "vss", "2f", "wire estimate: 40 um of met1 at 0.05 fF/um")
