@@ -23,6 +23,92 @@ Drain load below 300 ohm
    shunt Lout stepped the 50 ohm load up to only about 340 ohm. Cout was cut to 0.35 pF, so the
    load steps up to about 600 ohm and the drain sees about 410 ohm at tt.
 
+Injector
+--------
+
+Step loss set by the resistor spread
+   A plain series resistor from tport to rfin moved the 15 dB step by about 1 dB each way over
+   corners with the res_high_po sheet spread. Each step now has a shunt leg at tport as well as a
+   series leg, so the ratio sets the loss. The cost is a 36 ohm source left to the LNA on the 15 dB
+   step, against 41.8 ohm for the series resistor.
+
+Off capacitance at rfin
+   A 26 um series switch put 37 fF on rfin at ss_hot. The series switches are 17 um and 10 um with
+   L = 0.5 um resistors, which gives 27.4 fF at worst.
+
+Switch on-resistance in the 15 dB step
+   A hand estimate showed that a 25 to 45 ohm series switch moves the 15 dB step by more than
+   0.5 dB over corners. The shunt leg of that step is a matched nfet, whose on-resistance tracks the
+   series switch. The step still spreads 0.98 dB (14.49 dB at ff_hot), which is listed as pending.
+
+Resistor heads without a temperature coefficient
+   The kit's head resistance of res_high_po has no temperature coefficient, so resistors with
+   unequal head shares drift apart with temperature (read from the model, not isolated in a run).
+   Every injector resistor is 0.5 um long.
+
+25 dB shunt made of switch
+   A shunt that was mostly switch read 23.8 dB at ff_hot. It is now an 80 um switch with 20 ohm of
+   poly.
+
+Detector
+--------
+
+Moderate inversion
+   W 40, L 1 at 10 uA sat in moderate inversion (gate at 0.58 V) and read 43 mV at tt. The devices
+   are W 60, L 1 at about 4 to 5 uA with 50 kohm loads.
+
+Offset of short devices
+   W 80, L 0.5 gave a zero-input sigma of 6.7 mV. W 60, L 1 gave 6.0 mV over 30 samples.
+
+Time step blamed for a gate shift
+   In the block's own deck a 2 ps step read the detector 60% high against 0.25 ps, with the gate
+   mean above its bias, and the step was cut to 0.25 ps. The cause was the solver tolerance (see
+   the entry above), and the benches run at reltol 1e-4 with 16 to 20 ps steps.
+
+Comparator
+----------
+
+Output flipped after the strobe
+   200 fF test capacitors on the integrating nodes pulled an output down through the latch NMOS
+   during precharge, and the set inverter fired. The capacitors were removed, the precharge of those
+   nodes widened to 2 um, and the set and reset inverters skewed to a low threshold.
+
+Kickback through a triode tail
+   Long triode tail and degeneration devices pumped the source nodes above vdd at the strobe edge,
+   so kickback decided the outcome. Degeneration is in res_high_po resistors behind one short tail
+   switch.
+
+Decision inverted at unequal common modes
+   With one degeneration resistor per input device, the decision inverted when one pair sat 100 mV
+   above the other, because each integrating node followed its own source in triode. The devices of
+   each pair share a source node with one resistor per pair.
+
+Threshold gain against common mode
+   Each pair's current is (Vcm - Vgs) / R, so a 100 mV common-mode difference between the pairs
+   moved the threshold gain by 13 to 29% over corners. The threshold pair is used with vthp at the
+   zero-state vrep and vthn one threshold below it, so at the trip point both pairs see the same
+   levels, and the gain then lies within 2.5% of the signal pair's. Centred about vrep instead, the
+   ratio was 1.074 at the low end of the range at tt.
+
+Bisection step
+   A 100 ps maximum step gave random decisions in the offset bench. It runs at 50 ps, checked
+   against 20 ps.
+
+Sequencer
+---------
+
+Start held through reset
+   A start already high when reset was released started a run. The start synchroniser is preset by
+   reset.
+
+Unit time of the co-simulation
+   Without a timescale Icarus ran the sequencer in 1 s units and nothing moved in d_cosim. The RTL
+   carries a timescale of 1 ns / 1 ps.
+
+Bridge thresholds
+   An adc bridge with in_low below in_high passes an edge through x, and 0 to x to 1 counts as two
+   rising clock edges. The bridges have equal thresholds.
+
 Bench and tool traps
 --------------------
 
@@ -55,6 +141,16 @@ Measures on expressions
 Detector reading set by the solver tolerance
    With ngspice's default reltol of 1e-3 the detector gate, fed through 25 kohm, settled a few mV
    away from its bias, and the mean drain current moved by up to 7% with the time step (8.29 uA at
-   16 ps, 8.81 uA at 4 ps, 8.56 uA at 1 ps for one tone). The Newton error of the gate's tiny
-   currents, times 25 kohm, was the shift. At reltol 1e-5 the current agrees within 0.1% from 16 ps
-   to 1 ps, so every simulation of signoff/ikalna.toml runs at reltol 1e-5.
+   16 ps, 8.81 uA at 4 ps, 8.56 uA at 1 ps for one tone into the detector alone). The Newton error
+   of the gate's tiny currents, times 25 kohm, was the shift. At reltol 1e-5 the current agrees
+   within 0.1% from 16 ps to 1 ps. reltol 1e-5 more than doubled the time of the whole-circuit
+   run, and 1e-4 gives 8.25 uA at 16 ps and 4 ps (0.7 mV of gate shift is left at 1 ps), so every
+   simulation of signoff/ikalna.toml runs at reltol 1e-4 with steps of 16 to 20 ps. The detector
+   bench read 138.5 mV at 1e-4 and 139.3 mV (scaled to the same power) at 1e-5.
+
+Typical part close to reading 11
+   With the first detector (reference through four load units) the whole circuit at tt read 59.2 mV
+   at the 25 dB step against the 60 mV threshold, so a typical part returned 10 by under 1 mV. The
+   detector is most sensitive at 27 C and the LNA has 17.5 dB there. The reference now runs through
+   five load units, which takes the detector at -19 dBm from 138 to 120 mV at tt and from 89 to
+   76 mV at ss_hot, and the 25 dB step to 51 mV.
