@@ -39,7 +39,10 @@ Off capacitance at rfin
 Switch on-resistance in the 15 dB step
    A hand estimate showed that a 25 to 45 ohm series switch moves the 15 dB step by more than
    0.5 dB over corners. The shunt leg of that step is a matched nfet, whose on-resistance tracks the
-   series switch. The step still spreads 0.98 dB (14.49 dB at ff_hot), which is listed as pending.
+   series switch. The step still spreads 0.98 dB (14.49 dB at ff_hot to 15.47 dB at ss_hot in
+   the att bench), which is listed as pending. A third try put half of the shunt in poly (a 28 um
+   switch with four 101 ohm units in parallel) so that it would track the series poly; the spread
+   stayed at 0.98 dB (14.99 dB at ff_cold to 15.97 dB at ss_hot) and the change was not kept.
 
 Resistor heads without a temperature coefficient
    The kit's head resistance of res_high_po has no temperature coefficient, so resistors with
