@@ -21,7 +21,8 @@ D1 and D2 come from a second review of the plan and are kept in the same way. A 
      - blocker
      - The detector taps the cascode drain through a capacitive divider that gives its gate
        about 1.5 times the rfout amplitude, with Rload x Id near 0.25 V.
-     - ``detector`` prints dv_11db_mv beside tap_mv at every corner.
+     - ``detector`` prints dv_11db_mv beside tap_mv at every corner. The CI run of 2026-12-24
+       gave 76.1 mV at ss_hot, above the row but short of the 80 mV target.
    * - R2
      - A detector bench driven from 50 ohm with no rfout load reads about 4 times high.
      - major
@@ -42,7 +43,7 @@ D1 and D2 come from a second review of the plan and are kept in the same way. A 
      - major
      - The zero reading in the hold state is subtracted, and sigma(vrep - vdet) at zero input is
        budgeted at 6 mV.
-     - ``make det-mismatch`` (30 samples at tt, recorded in doc/runs).
+     - ``make det-mismatch``: 3.72 mV over 30 samples at tt (doc/runs/det_mismatch.txt).
    * - R5
      - No static level for the tester's DC reading, and a 20 pF tester line on the filter nodes
        slowed the strobes.
@@ -90,13 +91,15 @@ D1 and D2 come from a second review of the plan and are kept in the same way. A 
      - major
      - ikalna_seq takes pd and aborts to 00 with done; the comparator's latch is cleared while
        test_en is low; done and result hold until the next start edge.
-     - tb/ikalna_seq_tb.sv (pd mid-run, 1 us start); ``make pd-abort`` on the whole circuit,
-       recorded in doc/runs.
+     - tb/ikalna_seq_tb.sv (pd mid-run, 1 us start); ``make pd-abort`` on the whole circuit
+       returns 00 with done 444.7 ns after start (doc/runs/pd_abort.txt).
    * - R12
      - The sign-off run was estimated at 140 to 160 CPU-minutes.
      - major
-     - Offset by bisection in one run per sample; testgain runs only the held states.
-     - CI prints the time of each bench.
+     - Offset by bisection in one run per sample; testgain tabulates the law in one run and reads
+       the held states in another.
+     - CI prints the time of each bench. The CI run of 2026-12-24 took 874 s on 8 cores; testgain
+       is the longest bench at up to 713 s a corner.
    * - R13
      - ss with low resistors when hot, and ff at -40 C and 1.62 V with high resistors, are in no
        corner.

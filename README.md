@@ -3,7 +3,7 @@
 IKALNA is a 2.4 GHz low-noise amplifier hard macro on SKY130 for a wireless sensor-node receiver.
 It is an inductively degenerated cascode LNA with a production test mode, in which a low-cost tester
 injects one tone through an on-chip attenuator and reads RF gain back as a DC level and a two-bit
-result. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and draws about 4.7 mA.
+result. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and draws 4.7 mA at typical (8.5 mW, see Results).
 
 The input device is noise-matched at a fixed current with a gate-source MIM capacitor (Cex) beside
 its own Cgs, so Lg + Ls stays at 6.8 nH. The same device alone would need about 19 nH, and since the
@@ -29,7 +29,38 @@ inductively degenerated CMOS low noise amplifier", IEEE TCAS-II, 2001).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no layout is drawn yet), from the `signoff run
+signoff/ikalna.toml` that `.ci/run` made on a clean clone on 2026-12-24 at the five corners of the
+specification (tt; ss and ff at 1.62 V and 1.98 V, -40 and 85 C). Rows marked pending are listed in
+signoff/pending.
+
+| figure | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 17.43 dB | 13.61 dB, ss_cold | met |
+| noise figure at 2.44 GHz | at most 4.5 dB (3.0 dB at tt, stretch) | 2.00 dB | 2.93 dB, ss_hot | met |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -18.3 dB | -13.9 dB, ff_cold | met |
+| K, 0.1 to 10 GHz | above 1 | 5.82 | 3.90, ff_cold | met |
+| magnitude of delta, 0.1 to 10 GHz | below 1 | 0.888 | 0.890, ff_hot | met |
+| supply power, normal operation | at most 15 mW at tt | 8.52 mW | | met |
+| power-down current, reference off | at most 2 uA at ff_hot (stretch) | | 0.47 uA, ff_hot | met |
+| comparator offset sigma, 30 samples | at most 4 mV | 2.43 mV | 3.15 mV, ff_hot | met |
+| detector, vrep - vdet at -19 dBm into rfout | at least 60 mV | 120 mV | 76.1 mV, ss_hot | met |
+| test-mode S21 less AC S21 | within 1.5 dB | -0.57 dB | 0.86 dB, ss_cold | met |
+| whole-circuit result, 60 mV threshold | 10 at tt | 10 | | met |
+| -30 dBm step passes in the whole circuit | at every corner | yes | yes at all five | met |
+| done after start | at most 2000 ns | 1484.7 ns | 1484.8 ns, ss_cold | met |
+| drain load resistance (project row) | at least 300 ohm | 405 ohm | 357 ohm, ss_hot | met |
+| threshold pair gain over signal pair (project row) | 0.95 to 1.05 | 1.022 | 1.025, ff_cold | met |
+| 15 dB step loss (project row) | 14.5 to 15.5 dB | 15.00 dB | 14.49 dB, ff_hot | pending |
+| 25 dB step loss (project row) | 24.5 to 25.5 dB | 24.82 dB | 24.57 dB, ff_cold | met |
+| tport to rfin isolation, normal operation (project row) | at least 40 dB | 72.3 dB | 65.9 dB, ss_hot | met |
+| model S21 against transistors | within 1 dB | | | pending, no model yet |
+| sequencer bench, reset test, routed flow | | | | pending, not built |
+
+Two runs outside CI are recorded in doc/runs: the whole circuit with pd raised during the sequence
+returns 00 with done 444.7 ns after start (`make pd-abort`), and the detector's zero-input sigma of
+vrep - vdet is 3.72 mV over 30 samples at tt (`make det-mismatch`). The sizing sweep behind the
+match is sweep/results.txt (`make sweep`).
 
 ## Use
 
