@@ -157,3 +157,9 @@ Typical part close to reading 11
    detector is most sensitive at 27 C and the LNA has 17.5 dB there. The reference now runs through
    five load units, which takes the detector at -19 dBm from 138 to 120 mV at tt and from 89 to
    76 mV at ss_hot, and the 25 dB step to 51 mV.
+
+One analysis per co-simulation
+   The sequence bench first took the tester's zero reading from an operating point with test_en
+   held high, then ran the transient. d_cosim connected no ports in the second analysis (input
+   counts 7/0) and the run gave no figure. The threshold now sits at the zero-state vrep that
+   testgain read at the five corners, fitted as 0.736 vdd + 0.187 V (within 17 mV of each).

@@ -6,7 +6,7 @@ ikalna whole circuit, pd raised during the test sequence
 .param tclk=20n
 .param tstart=101n
 .param thr=0.06
-.param vcm={vdd-0.25}
+.param vrep0={0.736*vdd+0.187}
 
 vsup vdd 0 {vdd}
 iref vdd iref 100u
@@ -17,9 +17,11 @@ rtone tone tport 50
 rterm rfin 0 50
 rload rfout 0 50
 
-* threshold pair about the vrep level, and the tester's pin lines
-vthp vthp 0 {vcm+thr/2}
-vthn vthn 0 {vcm-thr/2}
+* tester threshold: vthp at the zero-state vrep, vthn one threshold below it. d_cosim takes one
+* analysis per run, so the zero reading can't come first; the zero-state vrep read by testgain
+* at the five corners fits 0.736 vdd + 0.187 v within 17 mv
+vthp vthp 0 {vrep0}
+vthn vthn 0 {vrep0-thr}
 rdet vdet 0 10meg
 cdet vdet 0 20p
 rrep vrep 0 10meg
@@ -67,6 +69,7 @@ xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q v
 
 .control
 set num_threads=1
+
 save v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
 tran 20p 1.75u 0 20p
 let half = v(vdd)[0] / 2
