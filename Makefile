@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/sch/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test unit logic signoff check demo sweep pd-abort det-mismatch clean
+.PHONY: all netlist rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch clean
 
 all: netlist rtl
 
@@ -56,13 +56,17 @@ sweep:
 	  --grid ls=0.6e-9,0.8e-9,1.0e-9 > sweep/results.txt
 	@echo "wrote sweep/results.txt"
 
-# runs outside ci, recorded in doc/runs with the command that made them
-pd-abort: all
+# runs outside ci, recorded in doc/runs with the command that made them; their decks are
+# derived from the benches by runs/derive.py
+extra-decks: all
+	$(PYTHON) runs/derive.py
+
+pd-abort: extra-decks
 	@mkdir -p doc/runs
 	@set -o pipefail; { echo "# made by: make pd-abort (signoff sim runs/extra.toml pd_abort --corner tt)"; \
 	  signoff sim runs/extra.toml pd_abort --corner tt -j 1 --out build/extra/pd_abort; } | tee doc/runs/pd_abort.txt
 
-det-mismatch: all
+det-mismatch: extra-decks
 	@mkdir -p doc/runs
 	@set -o pipefail; { echo "# made by: make det-mismatch (signoff sim runs/extra.toml det_zero --corner tt --samples 30)"; \
 	  signoff sim runs/extra.toml det_zero --corner tt --samples 30 -j 3 --out build/extra/det_zero; } | tee doc/runs/det_mismatch.txt

@@ -1,102 +1,0 @@
-ikalna whole circuit, pd raised during the test sequence
-.include ../cells/ikalna_ind.spice
-.include ../cells/ikalna_lna.spice
-.include ../cells/ikalna.spice
-
-.param tclk=20n
-.param tstart=101n
-.param thr=0.06
-.param vrep0={0.736*vdd+0.187}
-
-vsup vdd 0 {vdd}
-iref vdd iref 100u
-
-* tester rf: -15 dbm available at tport, rfin terminated, rfout loaded
-vtone tone 0 dc 0 sin(0 0.1125 2.44e9)
-rtone tone tport 50
-rterm rfin 0 50
-rload rfout 0 50
-
-* tester threshold: vthp at the zero-state vrep, vthn one threshold below it. d_cosim takes one
-* analysis per run, so the zero reading can't come first; the zero-state vrep read by testgain
-* at the five corners fits 0.736 vdd + 0.187 v within 17 mv
-vthp vthp 0 {vrep0}
-vthn vthn 0 {vrep0-thr}
-rdet vdet 0 10meg
-cdet vdet 0 20p
-rrep vrep 0 10meg
-crep vrep 0 20p
-
-* bench clock and tester controls, real edges through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {tclk/2-200p} {tclk})
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 43n 0 43.2n {vdd})
-rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 {tstart-100p} 0 {tstart+100p} {vdd})
-rstart start_src start 50
-* pd rises in settle high and stays high
-vpd pd_src 0 pwl(0 0 500n 0 500.2n {vdd})
-rpd pd_src pd 50
-vhold1 hold1_src 0 0
-rhold1 hold1_src hold_sel1 50
-vhold0 hold0_src 0 0
-rhold0 hold0_src hold_sel0 50
-
-* sequencer in icarus; bridge delays set, since they default to 1 ns
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ikalna_seq.vvp"] delay=300p
-ain [clk rst_n start pd hold_sel1 hold_sel0 cmp_q] [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d] to_logic
-aseq [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d]
-+ [test_en_d att_hi_d att_lo_d strobe_d pins_on_d result1_d result0_d done_d] seq_logic
-aout [test_en_d att_hi_d att_lo_d strobe_d pins_on_d result1_d result0_d done_d]
-+ [test_en_s att_hi_s att_lo_s strobe_s pins_on_s result1_s result0_s done_s] to_analog
-
-* flop output resistance into the macro's control pins, whose kit cells buffer them
-rten test_en_s test_en 1k
-rahi att_hi_s att_hi 1k
-ralo att_lo_s att_lo 1k
-rstb strobe_s strobe 1k
-rpon pins_on_s pins_on 1k
-xr1 result1_s 0 0 vdd vdd result1 sky130_fd_sc_hd__buf_2
-xr0 result0_s 0 0 vdd vdd result0 sky130_fd_sc_hd__buf_2
-xdn done_s 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
-cr1 result1 0 20f
-cr0 result0 0 20f
-cdn done 0 20f
-
-xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q vthp vthn vdet vrep ikalna
-
-.control
-set num_threads=1
-
-save v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
-tran 20p 1.75u 0 20p
-let half = v(vdd)[0] / 2
-
-let bit1 = -1
-let bit0 = -1
-meas tran bit1 find v(result1) at=1.72u
-meas tran bit0 find v(result0) at=1.72u
-if bit1 ge 0 and bit0 ge 0
-  let result = 2 * (bit1 gt half) + (bit0 gt half)
-  let result_high = bit1 gt half
-  echo result = $&result
-  echo result_high = $&result_high
-else
-  echo failed: result not measured
-end
-
-let t_start = -1
-let t_done = -1
-meas tran t_start when v(start)=half rise=1
-meas tran t_done when v(done)=half rise=1
-if t_start gt 0 and t_done gt t_start
-  let done_ns = (t_done - t_start) * 1e9
-  echo done_ns = $&done_ns
-else
-  echo failed: done not seen
-end
-
-.endc
-.end
