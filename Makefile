@@ -5,10 +5,14 @@ LEAVES := ikalna_pair ikalna_bias ikalna_att ikalna_det ikalna_cmp
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch clean
+.PHONY: all netlist layout rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -17,6 +21,15 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/sch $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# each script draws its cell in build/gds, where magic also leaves the kit devices' cells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null \
+	  || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
 # the co-simulation image holds the rtl alone, since the icarus shim binds the first top module
 rtl: build/seq/ikalna_seq.vvp

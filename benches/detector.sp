@@ -2,10 +2,11 @@ ikalna detector level at the 11 db point
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
 * test mode with both steps off; the tone reaches rfin from 50 ohm
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 vs src 0 dc 0 ac 1 sin(0 0 2.44e9)
 rs src rfin 50
 rtp tport 0 50
@@ -40,7 +41,7 @@ let amp = sqrt(2*50*1.2589e-5) / gain
 echo "source amplitude $&amp V for gain $&gain"
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 
-save v(rfout) i(vload) v(xdut.fdet) v(xdut.frep) v(xdut.xdet.gsig)
+save v(rfout) i(vload) v(xdut.fdet) v(xdut.frep) v(xdut.xdet.gsig) v(iref) v(vdd)
 tran 16p 640n 0 16p
 let dv = v(xdut.frep) - v(xdut.fdet)
 let pload = v(rfout) * i(vload)
@@ -62,5 +63,10 @@ let tap_mv = (tap_max - tap_min) / 2 * 1000
 echo "dv_11db_mv = $&dv_11db_mv"
 echo "p_rfout_dbm = $&p_rfout_dbm"
 echo "tap_mv = $&tap_mv"
+meas tran v_iref avg v(iref) from=540n to=640n
+meas tran vdd_avg avg v(vdd) from=540n to=640n
+let iref_headroom_v = vdd_avg - v_iref
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 .endc
 .end

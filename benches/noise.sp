@@ -2,6 +2,7 @@ ikalna noise figure at 2.44 ghz
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
 * source and load noiseless; rf.py adds the source's 290 k, so nf is not read low when hot
 vs src 0 dc 0 ac 1
@@ -9,7 +10,7 @@ rs src rfin 50 noisy=0
 rl rfout 0 50 noisy=0
 rtp tport 0 50
 
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 vpd pd 0 0
 vdd vdd 0 {vdd}
 vten test_en 0 0
@@ -32,6 +33,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let iref_headroom_v = v(vdd) - v(iref)
+let v_iref = v(iref)
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 noise v(rfout) vs lin 5 2.42e9 2.46e9
 setplot noise1
 let inoise = inoise_spectrum

@@ -2,12 +2,13 @@ ikalna power-down current
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
 * pd high and the bench reference off
 rs rfin 0 50
 rl rfout 0 50
 rtp tport 0 50
-iref vdd iref 0
+xref vdd iref pd bench_iref
 vpd pd 0 {vdd}
 vdd vdd 0 {vdd}
 vten test_en 0 0
@@ -31,5 +32,7 @@ tran 1n 300n
 meas tran idd avg i(vdd) from=200n to=300n
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
+meas tran v_iref avg v(iref) from=200n to=300n
+echo "v_iref = $&v_iref"
 .endc
 .end

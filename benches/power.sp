@@ -2,12 +2,13 @@ ikalna supply power, normal operation
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
-* the bench reference is drawn from vdd, so its power counts
+* the reference current counts, the tester's diode branch does not
 rs rfin 0 50
 rl rfout 0 50
 rtp tport 0 50
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 vpd pd 0 0
 vdd vdd 0 {vdd}
 vten test_en 0 0
@@ -32,5 +33,10 @@ meas tran idd avg i(vdd) from=200n to=300n
 meas tran vsup avg v(vdd) from=200n to=300n
 let p_mw = -idd*vsup*1000
 echo "p_mw = $&p_mw"
+meas tran v_iref avg v(iref) from=200n to=300n
+meas tran vdd_avg avg v(vdd) from=200n to=300n
+let iref_headroom_v = vdd_avg - v_iref
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 .endc
 .end

@@ -2,6 +2,7 @@ ikalna whole circuit, test sequence under ikalna_seq
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
 .param tclk=20n
 .param tstart=101n
@@ -9,7 +10,7 @@ ikalna whole circuit, test sequence under ikalna_seq
 .param vrep0={0.736*vdd+0.187}
 
 vsup vdd 0 {vdd}
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 
 * tester rf: -15 dbm available at tport, rfin terminated, rfout loaded
 vtone tone 0 dc 0 sin(0 0.1125 2.44e9)
@@ -69,7 +70,7 @@ xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q v
 .control
 set num_threads=1
 
-save v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
+save v(iref) v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
 tran 20p 1.75u 0 20p
 let half = v(vdd)[0] / 2
 
@@ -105,5 +106,7 @@ let dv_high_mv = dv_high*1000
 let dv_low_mv = dv_low*1000
 echo dv_high_mv = $&dv_high_mv
 echo dv_low_mv = $&dv_low_mv
+meas tran v_iref avg v(iref) from=1.6u to=1.7u
+echo v_iref = $&v_iref
 .endc
 .end

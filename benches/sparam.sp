@@ -2,6 +2,7 @@ ikalna s-parameters, normal operation
 .include ../cells/ikalna_ind.spice
 .include ../cells/ikalna_lna.spice
 .include ../cells/ikalna.spice
+.include reference.spice
 
 * ports: 50 ohm, rfin and rfout
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -9,7 +10,7 @@ v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * normal operation: pd and the test controls low
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 vpd pd 0 0
 vten test_en 0 0
 vahi att_hi 0 0
@@ -35,6 +36,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let iref_headroom_v = v(vdd) - v(iref)
+let v_iref = v(iref)
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 sp dec 50 1e8 1e10
 let re_s11 = real(s_1_1)
 let im_s11 = imag(s_1_1)

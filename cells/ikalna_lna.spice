@@ -2,8 +2,15 @@
 .include ikalna_ind.spice
 
 .subckt ikalna_lna vdd vss rfin rfout drain iref pd
-xpair drain g1 s1 vg2 vss ikalna_pair
-xbias vdd vss iref pd vg1 g1 vg2 ikalna_bias
+xpair drain gate1 s1 gate2 vss ikalna_pair
+xbias vdd vss iref pd g1 vg2 ikalna_bias
+
+* drawn gate resistance, which neither the device model nor the extraction carries
+* m1: 50 fingers of 3 um at 0.15 um, 48.2 ohm per square, contacted at both ends:
+* 48.2 * 20 / 12 / 50 = 1.6 ohm, plus about 0.3 ohm of contact and strap
+rg1 g1 gate1 1.9 noisy=1
+* m2: the same array, whose gate sits on the bypassed vg2
+rg2 vg2 gate2 1.9 noisy=1
 
 * input match
 * cin: four 27 um squares, 6 pf, 4 ohm of reactance at 2.44 ghz
@@ -23,8 +30,8 @@ xcout drain rfout sky130_fd_pr__cap_mim_m3_1 W=13.08 L=13.08 MF=1
 xlout rfout vss ikalna_ind l=12n
 
 * bias decoupling, 3 pf each
-xcg1a vg1 vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
-xcg1b vg1 vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
+xcg1a iref vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
+xcg1b iref vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
 xcg2a vg2 vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
 xcg2b vg2 vss sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1
 .ends ikalna_lna

@@ -56,7 +56,8 @@ def dbm(watts):
 
 def preamble(title, setup):
     includes = [setup["header"], setup["netlist"]] + [
-        os.path.join(ROOT, "cells", name) for name in ("ikalna_ind.spice", "ikalna_lna.spice", "ikalna.spice")]
+        os.path.join(ROOT, "cells", name) for name in ("ikalna_ind.spice", "ikalna_lna.spice", "ikalna.spice")] + [
+        os.path.join(ROOT, "benches", "reference.spice")]
     lines = [title] + [f".include {path}" for path in includes]
     return "\n".join(lines + [f".options {SPICE_OPTIONS}"]) + "\n"
 
@@ -81,7 +82,7 @@ vin_{name} rfin_{name} term_{name} 0
 rin_{name} term_{name} 0 50
 vout_{name} rfout_{name} load_{name} 0
 rout_{name} load_{name} 0 50
-iref_{name} vdd iref_{name} 100u
+xref_{name} vdd iref_{name} off bench_iref
 rdet_{name} vdet_{name} 0 10meg
 cdet_{name} vdet_{name} 0 20p
 rrep_{name} vrep_{name} 0 10meg
@@ -98,7 +99,7 @@ voff off 0 0
 * normal mode, ports at rfin and rfout
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-iref vdd iref 100u
+xref vdd iref off bench_iref
 rtp tport 0 50
 rdetn vdetn 0 10meg
 cdetn vdetn 0 20p
@@ -145,7 +146,7 @@ def law_deck(setup, windows, stop):
     device = "@m.xdut.xdet.xm{0}.msky130_fd_pr__nfet_01v8[id]"
     return preamble("ikalna testgain, detector law", setup) + TESTER_PINS + f"""
 vsup vdd 0 {{vdd}}
-iref vdd iref 100u
+xref vdd iref off bench_iref
 von on 0 {{vdd}}
 voff off 0 0
 
@@ -193,7 +194,7 @@ def hold_deck(setup, precharge, stop):
     return preamble("ikalna testgain, held states through ikalna_seq", setup) + TESTER_PINS + f"""
 .param tclk=20n
 vsup vdd 0 {{vdd}}
-iref vdd iref 100u
+xref vdd iref pd bench_iref
 
 * tester rf: -15 dbm available at tport, rfin terminated, rfout loaded
 vtone tone 0 dc 0 sin(0 {amplitude:.6e} {F_TONE:.6e})

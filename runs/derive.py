@@ -33,7 +33,8 @@ def bench(name):
     with open(os.path.join(ROOT, "benches", name)) as handle:
         text = handle.read()
     # the derived decks sit two folders down from the project root
-    return replace(text, ".include ../cells/", ".include ../../cells/", name)
+    text = replace(text, ".include ../cells/", ".include ../../cells/", name)
+    return replace(text, ".include reference.spice", ".include ../../benches/reference.spice", name)
 
 
 def main():

@@ -23,7 +23,8 @@ def test_missing_rfout_load_fails():
         deck = handle.read().splitlines()
     kept = [line for line in deck if not line.startswith(("rload ", "vload "))]
     assert len(kept) == len(deck) - 2
-    kept = [line.replace(".include ../cells/", ".include ../../cells/") for line in kept]
+    kept = [line.replace(".include ../cells/", ".include ../../cells/")
+            .replace(".include reference.spice", ".include ../../benches/reference.spice") for line in kept]
     with open(os.path.join(WORK, "detector_noload.sp"), "w") as handle:
         handle.write("\n".join(kept) + "\n")
     with open(os.path.join(WORK, "noload.toml"), "w") as handle:
