@@ -109,11 +109,18 @@ module ikalna_seq (
       default: ;
     endcase
 
-    if ((state == IDLE || state == DONE) && start_rise && !power_down) begin
-      state_next = SETTLE_HIGH;
-      count_next = 6'(SettleHighCycles - 1);
-      result_next = 2'b00;
-      done_next = 1'b0;
+    // a start under power-down ends at once with 00, so a powered-down part never shows the last pass
+    if ((state == IDLE || state == DONE) && start_rise) begin
+      if (power_down) begin
+        state_next = DONE;
+        result_next = 2'b00;
+        done_next = 1'b1;
+      end else begin
+        state_next = SETTLE_HIGH;
+        count_next = 6'(SettleHighCycles - 1);
+        result_next = 2'b00;
+        done_next = 1'b0;
+      end
     end
 
     // power-down aborts a run and leaves the hold state

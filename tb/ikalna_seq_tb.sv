@@ -306,6 +306,20 @@ module ikalna_seq_tb;
     run_sequence(1'b1, 1'b0, 9.9);
     end_run();
 
+    // a start edge under power-down after a pass gives 00, never the last result
+    run_sequence(1'b1, 1'b0, 4.1);
+    end_run();
+    check(done && result == 2'b10, "pass read before pd");
+    #3.3 pd = 1'b1;
+    cycles(6);
+    raise_start(1.7);
+    cycles(6);
+    check(done && result == 2'b00, "start under pd ends with 00 and done");
+    check_idle_controls("no run from a start under pd after a pass");
+    end_run();
+    #2.1 pd = 1'b0;
+    cycles(5);
+
     // power-down during settle low, after the high step has read 1
     decision_high = 1'b1;
     decision_low = 1'b1;
