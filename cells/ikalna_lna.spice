@@ -5,12 +5,12 @@
 xpair drain gate1 s1 gate2 vss ikalna_pair
 xbias vdd vss iref pd g1 vg2 ikalna_bias
 
-* drawn gate resistance, which neither the device model nor the extraction carries
-* m1: 50 fingers of 3 um at 0.15 um, 48.2 ohm per square, contacted at both ends:
-* 48.2 * 20 / 12 / 50 = 1.6 ohm, plus about 0.3 ohm of contact and strap
-rg1 g1 gate1 1.9 noisy=1
-* m2: the same array, whose gate sits on the bypassed vg2
-rg2 vg2 gate2 1.9 noisy=1
+* drawn gate resistance, which neither the device model nor the extraction carries. Fingers of
+* 20 squares at 48.2 ohm, contacted at both ends, give 1.6 ohm over 50; the 152 ohm poly contacts
+* (two a bar end), the poly beyond the diffusion, li and the met1 buses of the drawing add the rest
+rg1 g1 gate1 5.6 noisy=1
+* m2 has narrower buses
+rg2 vg2 gate2 7.5 noisy=1
 
 * input match
 * cin: four 27 um squares, 6 pf, 4 ohm of reactance at 2.44 ghz

@@ -16,71 +16,79 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# islands repeat s1, c, d2, c with a gate between each pair, so 25 repeats give each device 50 fingers
-# every c island is contacted and strapped, since netgen merges no series devices and 50 open
-# islands would not match the schematic's one c
+# islands repeat s1 | g1 | c | g2 | d2 | g2 | c | g1, so 25 repeats give each device 50 fingers
+# the c islands carry no contact and sit at the poly spacing, since the cascode node is one diffusion
+# the contacted islands are 0.31 um wide, so that a gate bar over them holds two poly contacts
 set repeats 25
 set width 3.0
 set gate 0.15
-set island 0.29
-set step [expr {$island + $gate}]
+set contacted 0.31
+set shared 0.21
 set islands [expr {4 * $repeats + 1}]
-set right [expr {($islands - 1) * $step + $island}]
 
 # diffusion and gate fingers
-rect ndiff 0 0 $right $width
-for {set index 0} {$index < $islands - 1} {incr index} {
-    set x [expr {$index * $step + $island}]
-    rect poly $x -0.44 [expr {$x + $gate}] [expr {$width + 0.44}]
-}
-
-# island contacts
-# the met1 on s1 and d2 islands stops short of the c strap across the middle
+set x 0
+set centers {}
 for {set index 0} {$index < $islands} {incr index} {
-    set x [expr {$index * $step + $island / 2.0}]
-    rect ndc [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$width - 0.06}]
-    switch [expr {$index % 4}] {
-        0 {
-            rect mcon [expr {$x - 0.085}] 0.15 [expr {$x + 0.085}] 1.09
-            rect m1 [expr {$x - 0.16}] 0.09 [expr {$x + 0.16}] 1.15
-            rect via1 [expr {$x - 0.13}] 0.20 [expr {$x + 0.13}] 1.04
-        }
-        2 {
-            rect mcon [expr {$x - 0.085}] 1.91 [expr {$x + 0.085}] 2.85
-            rect m1 [expr {$x - 0.16}] 1.85 [expr {$x + 0.16}] 2.91
-            rect via1 [expr {$x - 0.13}] 1.96 [expr {$x + 0.13}] 2.80
-        }
-        default {
-            rect mcon [expr {$x - 0.085}] 1.415 [expr {$x + 0.085}] 1.585
-        }
+    if {$index % 2} {
+        set x [expr {$x + $shared}]
+    } else {
+        lappend centers [expr {$x + $contacted / 2.0}]
+        set x [expr {$x + $contacted}]
+    }
+    if {$index < $islands - 1} {
+        rect poly $x -0.44 [expr {$x + $gate}] [expr {$width + 0.44}]
+        set x [expr {$x + $gate}]
     }
 }
-rect m1 [expr {$step - 0.04}] 1.30 [expr {$right - $step + 0.04}] 1.70
+set right $x
+rect ndiff 0 0 $right $width
+
+# source and drain contacts, s1 taken down to its strap at the bottom and d2 up at the top
+# the met1 on each island stays under its own strap, since met1 run on under the other strap
+# added about 14 fF between d2 and s1
+set index 0
+foreach x $centers {
+    rect ndc [expr {$x - 0.085}] 0.06 [expr {$x + 0.085}] [expr {$width - 0.06}]
+    if {$index % 2} {
+        rect mcon [expr {$x - 0.085}] 1.91 [expr {$x + 0.085}] 2.85
+        rect m1 [expr {$x - 0.16}] 1.85 [expr {$x + 0.16}] 2.91
+        rect via1 [expr {$x - 0.13}] 1.96 [expr {$x + 0.13}] 2.80
+    } else {
+        rect mcon [expr {$x - 0.085}] 0.15 [expr {$x + 0.085}] 1.09
+        rect m1 [expr {$x - 0.16}] 0.09 [expr {$x + 0.16}] 1.15
+        rect via1 [expr {$x - 0.13}] 0.20 [expr {$x + 0.13}] 1.04
+    }
+    incr index
+}
 
 # gate contacts at both ends, one poly bar for the two fingers beside each s1 (g1) and d2 (g2) island
 # each bar takes two contacts, since one poly contact is about 150 ohm
+# the bars stop at the outer edges of their fingers to keep the poly spacing across each c island,
+# so the contacts get their 0.08 um of poly enclosure along the fingers instead
 set top [expr {$width + 0.13}]
-for {set index 0} {$index < $islands} {incr index 2} {
-    set x [expr {$index * $step + $island / 2.0}]
-    set half [expr {$island / 2.0 + $gate + 0.04}]
-    rect poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 0.31}]
-    rect poly [expr {$x - $half}] -0.44 [expr {$x + $half}] -0.13
+set half [expr {$contacted / 2.0 + $gate}]
+set index 0
+foreach x $centers {
+    rect poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + 0.33}]
+    rect poly [expr {$x - $half}] -0.46 [expr {$x + $half}] -0.13
     foreach side {-1 1} {
         set xc [expr {$x + $side * 0.17}]
-        rect pc [expr {$xc - 0.085}] [expr {$top + 0.06}] [expr {$xc + 0.085}] [expr {$top + 0.23}]
-        rect pc [expr {$xc - 0.085}] -0.36 [expr {$xc + 0.085}] -0.19
+        rect pc [expr {$xc - 0.085}] [expr {$top + 0.08}] [expr {$xc + 0.085}] [expr {$top + 0.25}]
+        rect pc [expr {$xc - 0.085}] -0.38 [expr {$xc + 0.085}] -0.21
     }
-    rect li [expr {$x - 0.255}] [expr {$top - 0.02}] [expr {$x + 0.255}] [expr {$top + 0.31}]
-    rect li [expr {$x - 0.255}] -0.44 [expr {$x + 0.255}] -0.11
-    if {$index % 4 == 0} {
+    rect li [expr {$x - 0.255}] $top [expr {$x + 0.255}] [expr {$top + 0.33}]
+    rect li [expr {$x - 0.255}] -0.46 [expr {$x + 0.255}] -0.13
+    if {$index % 2} {
+        rect mcon [expr {$x - 0.085}] [expr {$top + 0.08}] [expr {$x + 0.085}] [expr {$top + 0.25}]
+        rect li [expr {$x - 0.255}] -1.685 [expr {$x + 0.255}] -0.13
+        rect mcon [expr {$x - 0.085}] -1.685 [expr {$x + 0.085}] -1.515
+    } else {
         rect li [expr {$x - 0.255}] $top [expr {$x + 0.255}] 4.235
         rect mcon [expr {$x - 0.085}] 4.065 [expr {$x + 0.085}] 4.235
-        rect mcon [expr {$x - 0.085}] -0.36 [expr {$x + 0.085}] -0.19
-    } else {
-        rect mcon [expr {$x - 0.085}] [expr {$top + 0.06}] [expr {$x + 0.085}] [expr {$top + 0.23}]
-        rect li [expr {$x - 0.255}] -1.685 [expr {$x + 0.255}] -0.11
-        rect mcon [expr {$x - 0.085}] -1.685 [expr {$x + 0.085}] -1.515
+        rect mcon [expr {$x - 0.085}] -0.38 [expr {$x + 0.085}] -0.21
     }
+    incr index
 }
 
 # gate buses: g2 nearest the diffusion at the top, g1 at the bottom, joined on opposite sides
