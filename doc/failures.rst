@@ -23,6 +23,42 @@ Drain load below 300 ohm
    shunt Lout stepped the 50 ohm load up to only about 340 ohm. Cout was cut to 0.35 pF, so the
    load steps up to about 600 ohm and the drain sees about 410 ohm at tt.
 
+Mirror starved by its series switch
+   The first bias passed the reference through an nfet switch with its gate at vdd and its source
+   at the diode near 0.85 V. At ss_cold that switch had 0.77 V of gate drive against 0.85 V of
+   threshold and passed about 37 uA, and the benches' ideal current source hid it by driving the
+   iref pin to 6.18 V on a 1.62 V supply. The switch is gone. pd pulls the diode node low and the
+   bench reference, a pmos mirror from vdd, is gated off with it. From that reference the pin sits
+   at 0.92 V at ss_cold, and S21 there rose from 13.6 dB to 16.3 dB on the schematics.
+
+Mirror ratio below 50
+   With M1's stand-in at a fixed 0.6 V drain the bias bench read 4.27 mA at tt. The short devices
+   have about 2.4 mA/V of output slope, and M1's drain sits at the cascode node, 0.63 to 1.06 V over
+   corners, below or above the diode. The bench now puts M1 under an M2 stand-in with Ld and Ls, as
+   in use, and reads 4.09 to 5.00 mA over the five corners.
+
+Cascode node as a wire
+   Drawn as one stack with the 50 cascode islands contacted and strapped on met1, the pair matched
+   its schematic, but the strap added about 36 fF on the cascode node. Left uncontacted, each
+   island is a net of its own, and netgen merges parallel devices but not series stacks, so the
+   two-device schematic could not match. The schematic now draws 50 separate stacks (M1[49:0] and
+   M2[49:0] on c[49:0]), and the islands are 0.21 um of bare diffusion with 3.9 fF on all of them.
+
+Gate resistance of the drawn pair
+   The first estimate of 1.6 ohm counted only the finger poly. Magic's table gives 152 ohm a poly
+   contact, and the poly beyond the diffusion, the li risers and the met1 buses add as much again.
+   A model of the drawn network gives 5.6 ohm for M1 and 7.5 ohm for M2, and Magic's resistance
+   extraction gives 8.7 and 10.5 ohm with each finger lumped at one node, which the same model
+   reproduces within 2%. ikalna_lna carries 5.6 and 7.5 ohm.
+
+Gate bars too narrow for two contacts
+   A bar over two fingers with 0.29 um islands is 0.59 um wide, and two poly contacts need 0.61 um.
+   The contacted islands are 0.31 um.
+
+Stale cell in the layout folder
+   A script loaded an ikalna_pair.mag left by an earlier run and painted over it, which gave 2615
+   Magic DRC errors and shorted every port. The scripts write only GDS.
+
 Injector
 --------
 
@@ -134,8 +170,8 @@ Nested includes in a deck
 
 Symbol pins out of step
    xschem exits with status 10 when a symbol's pins differ from the schematic's port pins. The
-   Makefile stops there. The symbols of the pair, bias, detector and injector are typed out by the
-   scripts in xschem/gen from their port lists; the comparator's symbol is drawn by hand.
+   Makefile stops there. The symbols are kept by hand beside their schematics, and a port change
+   is made in both.
 
 Measures on expressions
    ``meas ... find par('...')`` is not accepted in ``.control``, and the failed measure voided the
