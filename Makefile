@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch sequence-mismatch crossings clean
+.PHONY: all netlist layout rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch sequence-mismatch crossings plots clean
 
 all: netlist rtl layout
 
@@ -30,6 +30,10 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null \
 	  || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
+
+# top views of the drawn cells for the documentation, with the klayout module
+plots: layout
+	$(or $(PYTHON_EXE),/opt/eda/bin/python) tools/plot_layout.py $(LAYOUTS)
 
 # the co-simulation image holds the rtl alone, since the icarus shim binds the first top module
 rtl: build/seq/ikalna_seq.vvp
