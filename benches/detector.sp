@@ -19,8 +19,12 @@ vpd pd 0 0
 vten test_en 0 {vdd}
 vahi att_hi 0 0
 valo att_lo 0 0
-vstb strobe 0 0
 vpon pins_on 0 0
+
+* one strobe after the level is read, driven as the sequencer's flop drives it, to follow the
+* comparator's kick on the filter nodes up to the next decision 30 clock cycles later
+vstb strobe_src 0 pwl(0 0 660n 0 660.2n {vdd} 680n {vdd} 680.2n 0)
+rstb strobe_src strobe 1k
 vthp vthp 0 {vdd-0.25}
 vthn vthn 0 {vdd-0.31}
 rdet vdet 0 10meg
@@ -42,7 +46,7 @@ echo "source amplitude $&amp V for gain $&gain"
 alter @vs[sin] = [ 0 $&amp 2.44e9 ]
 
 save v(rfout) i(vload) v(xdut.fdet) v(xdut.frep) v(xdut.xdet.gsig) v(iref) v(vdd)
-tran 16p 640n 0 16p
+tran 16p 1.28u 0 16p
 let dv = v(xdut.frep) - v(xdut.fdet)
 let pload = v(rfout) * i(vload)
 meas tran dv_early find dv at=540n
@@ -63,6 +67,23 @@ let tap_mv = (tap_max - tap_min) / 2 * 1000
 echo "dv_11db_mv = $&dv_11db_mv"
 echo "p_rfout_dbm = $&p_rfout_dbm"
 echo "tap_mv = $&tap_mv"
+
+* carrier ripple at the decision, peak to peak over the last 10 ns before the strobe
+meas tran dv_max max dv from=630n to=640n
+meas tran dv_min min dv from=630n to=640n
+let ripple_mv = (dv_max - dv_min) * 1000
+echo "ripple_mv = $&ripple_mv"
+
+* strobe kick: largest pull while the strobe is high, and what is left 600 ns after it falls,
+* both against the level averaged over ten carrier periods
+meas tran kick_max max dv from=660n to=700n
+meas tran kick_min min dv from=660n to=700n
+meas tran dv_before avg dv from=635.902n to=640n
+meas tran dv_next avg dv from=1275.902n to=1280n
+let kick_mv = max(abs(kick_max - dv_before), abs(kick_min - dv_before)) * 1000
+let kick_residual_mv = (dv_next - dv_before) * 1000
+echo "kick_mv = $&kick_mv"
+echo "kick_residual_mv = $&kick_residual_mv"
 meas tran v_iref avg v(iref) from=540n to=640n
 meas tran vdd_avg avg v(vdd) from=540n to=640n
 let iref_headroom_v = vdd_avg - v_iref

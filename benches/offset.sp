@@ -14,13 +14,20 @@ vten ten_src 0 pulse(0 {vdd} 1n 0.2n 0.2n 1u 2u)
 rten ten_src ten_in 50
 xtenbuf ten_in 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_2
 
-* detector filter nodes, thevenin level behind the 25 kohm load
+* detector filter nodes: the load and filter of ikalna_det, with the level set by a source in
+* place of vdd at the far end of the load
 vrep rep_src 0 dc {vdd - 0.25}
-xrrep rep_src inp 0 sky130_fd_pr__res_high_po w=0.35 l=23
-xcrep inp vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrrep0 rep_src rep_m1 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xrrep1 rep_m1 rep_m2 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xrrep2 rep_m2 inp 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xcrepa inp vdd sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcrepb inp vdd sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 vdet det_src 0 dc {vdd - 0.25}
-xrdet det_src inn 0 sky130_fd_pr__res_high_po w=0.35 l=23
-xcdet inn vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xrdet0 det_src det_m1 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xrdet1 det_m1 det_m2 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xrdet2 det_m2 inn 0 sky130_fd_pr__res_high_po w=1.41 l=240
+xcdeta inn vdd sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcdetb inn vdd sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * tester threshold lines
 vthp thp_src 0 dc {vdd - 0.25}

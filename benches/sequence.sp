@@ -7,7 +7,7 @@ ikalna whole circuit, test sequence under ikalna_seq
 .param tclk=20n
 .param tstart=101n
 .param thr=0.06
-.param vrep0={0.736*vdd+0.187}
+.param vrep0={1.1246*vdd-0.3785}
 
 vsup vdd 0 {vdd}
 xref vdd iref pd bench_iref
@@ -19,10 +19,11 @@ rterm rfin 0 50
 rload rfout 0 50
 
 * tester threshold: vthp at the zero-state vrep, vthn one threshold below it. d_cosim takes one
-* analysis per run, so the zero reading can't come first; the zero-state vrep read by testgain
-* at the five corners fits 0.736 vdd + 0.187 v within 17 mv
-vthp vthp 0 {vrep0}
-vthn vthn 0 {vrep0-thr}
+* analysis per run, so the zero reading can't come first. The zero-state vrep read at the pins
+* at the five corners fits 1.1246 vdd - 0.3785 v - 0.73 mv/k (t - 27 c) within 3.4 mv; the
+* detector's current rises with temperature, so the fit needs the temperature term
+bthp vthp 0 v = {vrep0} - 0.73e-3 * (temper - 27)
+bthn vthn 0 v = {vrep0 - thr} - 0.73e-3 * (temper - 27)
 rdet vdet 0 10meg
 cdet vdet 0 20p
 rrep vrep 0 10meg
@@ -69,6 +70,9 @@ xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q v
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 once a circuit holds xspice devices, which forced 5 to 14 ps steps
+* under the tone
+set xtrtol=7
 
 save v(iref) v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
 tran 20p 1.75u 0 20p

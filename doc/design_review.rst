@@ -122,3 +122,104 @@ D1 and D2 come from a second review of the plan and are kept in the same way. A 
      - Rows of the project's own at every corner: each step within 0.5 dB of its loss, and at
        least 40 dB from tport to rfin in normal operation.
      - ``att`` prints loss_hi_db, loss_lo_db and iso_db; rows loss_high, loss_low, isolation.
+
+Review of the first cut
+-----------------------
+
+The first cut on schematics was reviewed in the same way, from its netlists, benches and
+whole-circuit waveforms, with runs at the five corners and at four crossings. Each case below
+has the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - Three schematics and four symbols were typed out by a Python schematic writer.
+     - style
+     - The writer is removed. ikalna_att, ikalna_det and ikalna_cmp are kept by hand like the
+       other leaves, with the reason for each size beside its device.
+     - ``make netlist`` runs xschem on every leaf in CI.
+   * - E2
+     - At tt the whole circuit's 25 dB step read 51 mV against the 60 mV threshold, about 2
+       combined sigma of detector and comparator mismatch, because the detector's level at
+       -19 dBm spread from 120 mV (tt) to 76 mV (ss_hot).
+     - major
+     - The detector's bias now tracks temperature. Three reference units carry about 25 uA from
+       rref, and the signal gates sit roff (about 110 mV at 27 C) below the diode, so their
+       current rises with temperature and offsets the fall of the law's gain with n Ut. The load
+       rose to 168 kohm in three units. At -19 dBm the level reads 92.4 mV (tt), 83.0 mV
+       (ss_hot) and 95.1 mV (ff_cold) in ``signoff sim signoff/ikalna.toml detector`` at each
+       corner, a spread of 12 mV where it was 44 mV.
+     - ``make sequence-mismatch`` runs the whole circuit at tt over 10 fixed-seed samples and
+       records how many read 10 (doc/runs/sequence_mismatch.txt).
+   * - E3
+     - The filtered outputs carried about 10 mV peak to peak of 2.44 GHz ripple at the high
+       level, and the strobe pulled frep - fdet by up to 40 mV.
+     - major
+     - Each detector drain now reaches its filter node through 100 kohm of res_high_po, so the
+       drain's carrier is filtered twice, and the filter is 0.36 pF to vdd on each side. The
+       comparator's kick still reaches the filter node, but it is the same on both sides (E7)
+       and it settles within one clock period. At tt the ripple is 0.47 mV and the kick leaves
+       0.18 mV at the next decision, 0.40 mV at ss_hot.
+     - ``detector`` prints ripple_mv and kick_residual_mv; rows decision_ripple (1 mV at most)
+       and kick_settling (1 mV at most) at every corner.
+@E4@
+   * - E5
+     - testgain's hold run fell to 5 to 14 ps steps while a step was on.
+     - major
+     - ngspice cuts trtol from 7 to 1 in any circuit that holds XSPICE devices, and the hold
+       run carries ikalna_seq in d_cosim. ``set xtrtol=7`` restores the tolerance of the law
+       run, which has no such device, so the law and the held readings are now taken with the
+       same error. The hold run at tt fell from 518 s to 259 s, and its 25 dB reading moved from
+       51.6 mV to 50.1 mV. The sequence bench takes the same setting.
+     - CI prints the time of each bench (tools/bench_times.py).
+   * - E6
+     - The bias's series switch passed about 37 uA at ss_cold, and the benches' ideal iref source
+       drove the pin to 6.18 V on a 1.62 V supply.
+     - blocker
+     - The switch is removed, pd pulls the diode node low, and every bench feeds iref from a
+       pmos mirror on vdd (benches/reference.spice) that pd gates off. At ss_cold the pin sits at
+       0.92 V and S21 on the schematics rose from 13.6 dB to 16.3 dB.
+     - Every bench prints v_iref. The row iref_headroom holds vdd - v(iref) to 0.2 V or more in
+       ``sparam``, and signoff/ikalna_bias.toml holds the extracted mirror to 4.0 to 5.5 mA.
+   * - E7
+     - The offset bench drove the comparator through 25 kohm and 4 pF, while the detector's
+       outputs are softer, so the threshold-gain ratio read 1.066 at tt behind the detector's own
+       network, outside 0.95 to 1.05.
+     - major
+     - The threshold pair's gates now sit behind a copy of the detector's load and filter inside
+       ikalna_cmp, so both pairs see the same kick. The offset bench drives the comparator
+       through the detector's exact load resistors and filter capacitors. thr_gain_ratio reads
+       1.0002 at tt, with an offset sigma of 2.65 mV over 30 samples.
+     - ``offset`` at every corner; rows threshold_gain and offset_corners.
+   * - E8
+     - The replica's tap capacitor went to vss while the signal's goes to the drain, which
+       follows vdd at low frequency, so 30 mV peak of 50 MHz on vdd shifted vrep - vdet by
+       +5.9 mV toward a pass.
+     - major
+     - The replica's tap has its top plate on vdd. With the same ripple the shift is -0.07 mV at
+       tt.
+     - ``supply_ripple`` prints ripple_shift_mv; row supply_shift (within 1 mV) at every corner.
+   * - E9
+     - A start edge while pd was high left done high with the last result, so a powered-down part
+       read a pass.
+     - major
+     - A start edge under pd ends at once in done with 00.
+     - tb/ikalna_seq_tb.sv: a run that reads 10, then pd and a new start, must give 00 with done.
+       The case fails on the first cut's sequencer.
+   * - E10
+     - The kit's nfet model and a capacitance-only extraction carry no gate resistance, so M1's
+       poly gate was noiseless.
+     - major
+     - M1 and M2 are contacted at both ends of every finger with two contacts a bar.
+       ikalna_lna carries the drawn gate resistance as 5.6 ohm (M1) and 7.5 ohm (M2), from a
+       model of the drawn network (finger poly, contacts, li and met1 buses). Magic's resistance
+       extraction with each finger lumped at one node gives 8.7 and 10.5 ohm, which the same
+       model reproduces within 2%.
+     - ``noise`` includes rg1 and rg2 at every corner.

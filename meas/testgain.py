@@ -242,6 +242,9 @@ xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q v
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 once a circuit holds xspice devices, which forced 5 to 14 ps steps
+* under the tone; the law run has no such device and runs at 7
+set xtrtol=7
 set wr_singlescale
 save v(vdet) v(vrep) v(rfout) i(vout) v(test_en) v(att_hi) v(att_lo) v(pins_on) v(done)
 tran {TIME_STEP} {stop + 5e-9:.6e} 0 {TIME_STEP}
@@ -404,7 +407,7 @@ def read_holds(wave, vdd):
         check_controls(wave, name, select, first - 20e-9, stop, vdd)
         level, correction = settled(window_samples(wave, difference, stop, spacing))
         delivered = mean(wave, power, stop - WINDOW, stop)
-        readings[name] = (level, delivered)
+        readings[name] = (level, delivered, mean(wave, wave["vrep"], stop - WINDOW, stop))
         log(f"hold {name}: vrep - vdet {level * 1e3:.4f} mV (extrapolated {correction * 1e3:+.4f} mV), "
             f"rfout {10 * math.log10(max(delivered, 1e-30) * 1e3):.3f} dBm")
     return readings
@@ -457,6 +460,7 @@ def measure(setup):
     readings = read_holds(wave, setup["vdd"])
     zero = readings["zero"][0]
     figures["zero_mv"] = zero * 1e3
+    figures["vrep_zero_v"] = readings["zero"][2]
     for name in ("hi", "lo"):
         level = (readings[name][0] - zero) * 1e3
         figures[f"level_{name}_mv"] = level
@@ -478,7 +482,7 @@ def measure(setup):
     return figures
 
 
-ORDER = ["ac_s21_db", "loss_hi_db", "loss_lo_db", "zero_mv", "level_hi_mv", "level_lo_mv", "step",
+ORDER = ["ac_s21_db", "loss_hi_db", "loss_lo_db", "zero_mv", "vrep_zero_v", "level_hi_mv", "level_lo_mv", "step",
          "p_rfout_dbm", "p_rfout_sim_dbm", "s21_test_db", "error_db", "error_hi_db", "error_lo_db",
          "law_min_mv", "law_max_mv"]
 

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l12 lab=xl}
 C {lab_pin.sym} 20 30 0 0 {name=l13 lab=ss}
 T {wl 24 um2 for 3 mV sigma} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=1 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l14 lab=thn}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=thn_gate}
 C {lab_pin.sym} 320 0 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l16 lab=xl}
 C {lab_pin.sym} 320 30 0 0 {name=l17 lab=st}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l20 lab=xr}
 C {lab_pin.sym} 620 30 0 0 {name=l21 lab=ss}
 T {matches m1} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=1 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l22 lab=thp}
+C {lab_pin.sym} 880 0 0 0 {name=l22 lab=thp_gate}
 C {lab_pin.sym} 920 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l24 lab=xr}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=st}
@@ -209,3 +209,42 @@ C {lab_pin.sym} 1480 500 0 0 {name=l144 lab=qib}
 C {lab_pin.sym} 1520 500 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 1520 470 0 0 {name=l146 lab=q}
 C {lab_pin.sym} 1520 530 0 0 {name=l147 lab=vss}
+T {threshold inputs behind a copy of the detector's load and filter, so both pairs take the same kick} 0 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=RTHP0 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 610 0 0 {name=l301 lab=thp}
+C {lab_pin.sym} 0 670 0 0 {name=l302 lab=thp_m1}
+C {lab_pin.sym} -20 640 0 0 {name=l303 lab=vss}
+T {same units as the detector load} 20 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 640 0 0 {name=RTHP1 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 610 0 0 {name=l304 lab=thp_m1}
+C {lab_pin.sym} 100 670 0 0 {name=l305 lab=thp_m2}
+C {lab_pin.sym} 80 640 0 0 {name=l306 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 640 0 0 {name=RTHP2 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 610 0 0 {name=l307 lab=thp_m2}
+C {lab_pin.sym} 200 670 0 0 {name=l308 lab=thp_gate}
+C {lab_pin.sym} 180 640 0 0 {name=l309 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=CTHPA model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 610 0 0 {name=l310 lab=thp_gate}
+C {lab_pin.sym} 300 670 0 0 {name=l311 lab=vdd}
+T {same as the detector filter} 320 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 640 0 0 {name=CTHPB model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 610 0 0 {name=l312 lab=thp_gate}
+C {lab_pin.sym} 400 670 0 0 {name=l313 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RTHN0 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 0 {name=l314 lab=thn}
+C {lab_pin.sym} 0 830 0 0 {name=l315 lab=thn_m1}
+C {lab_pin.sym} -20 800 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 800 0 0 {name=RTHN1 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 770 0 0 {name=l317 lab=thn_m1}
+C {lab_pin.sym} 100 830 0 0 {name=l318 lab=thn_m2}
+C {lab_pin.sym} 80 800 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=RTHN2 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 770 0 0 {name=l320 lab=thn_m2}
+C {lab_pin.sym} 200 830 0 0 {name=l321 lab=thn_gate}
+C {lab_pin.sym} 180 800 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=CTHNA model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 770 0 0 {name=l323 lab=thn_gate}
+C {lab_pin.sym} 300 830 0 0 {name=l324 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=CTHNB model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l325 lab=thn_gate}
+C {lab_pin.sym} 400 830 0 0 {name=l326 lab=vdd}

@@ -34,142 +34,156 @@ C {lab_pin.sym} -270 -460 0 0 {name=l22 lab=pins_on}
 C {lab_pin.sym} -230 -460 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} -230 -490 0 0 {name=l24 lab=pins_b}
 C {lab_pin.sym} -230 -430 0 0 {name=l25 lab=vss}
-T {reference, id = (vdd - vgs) / (5 rload), so the typical part reads 10} -400 -360 0 0 0.2 0.2 {}
+T {reference: the signal gates sit roff below the diode, so their current rises with temperature and offsets the fall of the gain with n ut} -400 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MREN L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 -300 0 0 {name=l26 lab=en_b}
-C {lab_pin.sym} -380 -300 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} -380 -330 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} -380 -270 0 0 {name=l29 lab=reftop}
-T {ron under 1% of rref} -360 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -250 -300 0 0 {name=RREF0 W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -250 -330 0 0 {name=l30 lab=reftop}
-C {lab_pin.sym} -250 -270 0 0 {name=l31 lab=refm1}
-C {lab_pin.sym} -270 -300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -170 -300 0 0 {name=RREF1 W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -170 -330 0 0 {name=l33 lab=refm1}
-C {lab_pin.sym} -170 -270 0 0 {name=l34 lab=refm2}
-C {lab_pin.sym} -190 -300 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -90 -300 0 0 {name=RREF2 W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -90 -330 0 0 {name=l36 lab=refm2}
-C {lab_pin.sym} -90 -270 0 0 {name=l37 lab=refm3}
-C {lab_pin.sym} -110 -300 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -10 -300 0 0 {name=RREF3 W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -10 -330 0 0 {name=l39 lab=refm3}
-C {lab_pin.sym} -10 -270 0 0 {name=l40 lab=refm4}
-C {lab_pin.sym} -30 -300 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 70 -300 0 0 {name=RREF4 W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 70 -330 0 0 {name=l42 lab=refm4}
-C {lab_pin.sym} 70 -270 0 0 {name=l43 lab=vbias}
-C {lab_pin.sym} 50 -300 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=MREF L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 -150 0 0 {name=l45 lab=vbias}
-C {lab_pin.sym} -380 -150 0 0 {name=l46 lab=vss}
-C {lab_pin.sym} -380 -180 0 0 {name=l47 lab=vbias}
-C {lab_pin.sym} -380 -120 0 0 {name=l48 lab=vss}
-T {diode, same as signal device} -360 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -150 0 0 {name=CBIAS model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} -100 -180 0 0 {name=l49 lab=vbias}
-C {lab_pin.sym} -100 -120 0 0 {name=l50 lab=vss}
-T {1 pf, keeps tap rf off the diode} -80 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -250 -150 0 0 {name=MDIS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -270 -150 0 0 {name=l51 lab=en_b}
-C {lab_pin.sym} -230 -150 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} -230 -180 0 0 {name=l53 lab=vbias}
-C {lab_pin.sym} -230 -120 0 0 {name=l54 lab=vss}
-T {holds gates low when off} -210 -170 0 0 0.2 0.2 {}
-T {signal device} 200 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -560 0 0 {name=CCSIG model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -590 0 0 {name=l55 lab=drain}
-C {lab_pin.sym} 200 -530 0 0 {name=l56 lab=gsig}
-T {tap, about 0.46 of drain with gate cap} 220 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -560 0 0 {name=CSHSIG model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 -590 0 0 {name=l57 lab=gsig}
-C {lab_pin.sym} 300 -530 0 0 {name=l58 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -560 0 0 {name=RBSIG W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -590 0 0 {name=l59 lab=vbias}
-C {lab_pin.sym} 400 -530 0 0 {name=l60 lab=gsig}
-C {lab_pin.sym} 380 -560 0 0 {name=l61 lab=vss}
-T {25 kohm gate feed, pins the gate dc} 420 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -560 0 0 {name=RLSIG W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -590 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 500 -530 0 0 {name=l63 lab=fdet}
-C {lab_pin.sym} 480 -560 0 0 {name=l64 lab=vss}
-T {50 kohm load} 520 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -560 0 0 {name=CFASIG model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -590 0 0 {name=l65 lab=fdet}
-C {lab_pin.sym} 600 -530 0 0 {name=l66 lab=vdd}
-T {filter, 1.5 pf with cfb, tau 75 ns} 620 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -560 0 0 {name=CFBSIG model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 -590 0 0 {name=l67 lab=fdet}
-C {lab_pin.sym} 700 -530 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -350 0 0 {name=MSIG L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -350 0 0 {name=l69 lab=gsig}
-C {lab_pin.sym} 220 -350 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 220 -380 0 0 {name=l71 lab=fdet}
-C {lab_pin.sym} 220 -320 0 0 {name=l72 lab=vss}
-T {4 uA, weak inversion; wl set by offset} 240 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=MTNSIG L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -350 0 0 {name=l73 lab=pins_on}
-C {lab_pin.sym} 420 -350 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 420 -380 0 0 {name=l75 lab=vdet}
-C {lab_pin.sym} 420 -320 0 0 {name=l76 lab=fdet}
-T {pin gate} 440 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -350 0 0 {name=MTPSIG L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 530 -350 0 0 {name=l77 lab=pins_b}
-C {lab_pin.sym} 570 -350 0 0 {name=l78 lab=vdd}
-C {lab_pin.sym} 570 -380 0 0 {name=l79 lab=fdet}
-C {lab_pin.sym} 570 -320 0 0 {name=l80 lab=vdet}
-C {capa.sym} 700 -350 0 0 {name=CWSIG m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 -380 0 0 {name=l81 lab=gsig}
-C {lab_pin.sym} 700 -320 0 0 {name=l82 lab=vss}
-T {wire estimate: 40 um of met1 at 0.05 fF/um} 720 -370 0 0 0.2 0.2 {}
-T {idle replica, divider input at vss} 900 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=CCREP model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -590 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 900 -530 0 0 {name=l84 lab=grep}
-T {tap, about 0.46 of drain with gate cap} 920 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -560 0 0 {name=CSHREP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -590 0 0 {name=l85 lab=grep}
-C {lab_pin.sym} 1000 -530 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 -560 0 0 {name=RBREP W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 -590 0 0 {name=l87 lab=vbias}
-C {lab_pin.sym} 1100 -530 0 0 {name=l88 lab=grep}
-C {lab_pin.sym} 1080 -560 0 0 {name=l89 lab=vss}
-T {25 kohm gate feed, pins the gate dc} 1120 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -560 0 0 {name=RLREP W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -590 0 0 {name=l90 lab=vdd}
-C {lab_pin.sym} 1200 -530 0 0 {name=l91 lab=frep}
-C {lab_pin.sym} 1180 -560 0 0 {name=l92 lab=vss}
-T {50 kohm load} 1220 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -560 0 0 {name=CFAREP model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -590 0 0 {name=l93 lab=frep}
-C {lab_pin.sym} 1300 -530 0 0 {name=l94 lab=vdd}
-T {filter, 1.5 pf with cfb, tau 75 ns} 1320 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -560 0 0 {name=CFBREP model=cap_mim_m3_1 W=19.4 L=19.4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -590 0 0 {name=l95 lab=frep}
-C {lab_pin.sym} 1400 -530 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MREP L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 -350 0 0 {name=l97 lab=grep}
-C {lab_pin.sym} 920 -350 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} 920 -380 0 0 {name=l99 lab=frep}
-C {lab_pin.sym} 920 -320 0 0 {name=l100 lab=vss}
-T {4 uA, weak inversion; wl set by offset} 940 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MTNREP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 -350 0 0 {name=l101 lab=pins_on}
-C {lab_pin.sym} 1120 -350 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 1120 -380 0 0 {name=l103 lab=vrep}
-C {lab_pin.sym} 1120 -320 0 0 {name=l104 lab=frep}
-T {pin gate} 1140 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -350 0 0 {name=MTPREP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1230 -350 0 0 {name=l105 lab=pins_b}
-C {lab_pin.sym} 1270 -350 0 0 {name=l106 lab=vdd}
-C {lab_pin.sym} 1270 -380 0 0 {name=l107 lab=frep}
-C {lab_pin.sym} 1270 -320 0 0 {name=l108 lab=vrep}
-C {capa.sym} 1400 -350 0 0 {name=CWREP m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -380 0 0 {name=l109 lab=grep}
-C {lab_pin.sym} 1400 -320 0 0 {name=l110 lab=vss}
-T {wire estimate: 40 um of met1 at 0.05 fF/um} 1420 -370 0 0 0.2 0.2 {}
-C {capa.sym} 200 -200 0 0 {name=CWDRAIN m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 -230 0 0 {name=l111 lab=drain}
-C {lab_pin.sym} 200 -170 0 0 {name=l112 lab=vss}
-T {wire estimate: 60 um of met1 at 0.05 fF/um} 220 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} -420 -300 0 0 {name=l201 lab=en_b}
+C {lab_pin.sym} -380 -300 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} -380 -330 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} -380 -270 0 0 {name=l204 lab=reftop}
+T {ron under 2% of rref} -360 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -250 -300 0 0 {name=RREF W=1.41 L=214 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -250 -330 0 0 {name=l205 lab=reftop}
+C {lab_pin.sym} -250 -270 0 0 {name=l206 lab=vref}
+C {lab_pin.sym} -270 -300 0 0 {name=l207 lab=vss}
+T {50 kohm, about 25 ua at 1.8 v} -230 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -100 -300 0 0 {name=ROFF W=1.41 L=18 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -100 -330 0 0 {name=l208 lab=vref}
+C {lab_pin.sym} -100 -270 0 0 {name=l209 lab=vbias}
+C {lab_pin.sym} -120 -300 0 0 {name=l210 lab=vss}
+T {about 110 mv at 27 c; sets the temperature slope} -80 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -150 0 0 {name=MREF0 L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -420 -150 0 0 {name=l211 lab=vref}
+C {lab_pin.sym} -380 -150 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} -380 -180 0 0 {name=l213 lab=vbias}
+C {lab_pin.sym} -380 -120 0 0 {name=l214 lab=vss}
+T {three units of the signal device; with roff they set its current} -360 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -150 0 0 {name=MREF1 L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -270 -150 0 0 {name=l215 lab=vref}
+C {lab_pin.sym} -230 -150 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} -230 -180 0 0 {name=l217 lab=vbias}
+C {lab_pin.sym} -230 -120 0 0 {name=l218 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -150 0 0 {name=MREF2 L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 -150 0 0 {name=l219 lab=vref}
+C {lab_pin.sym} -80 -150 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} -80 -180 0 0 {name=l221 lab=vbias}
+C {lab_pin.sym} -80 -120 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 -150 0 0 {name=CBIAS model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 50 -180 0 0 {name=l223 lab=vbias}
+C {lab_pin.sym} 50 -120 0 0 {name=l224 lab=vss}
+T {1 pf, keeps tap rf off the diode} 70 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 50 -30 0 0 {name=MDIS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 30 -30 0 0 {name=l225 lab=en_b}
+C {lab_pin.sym} 70 -30 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 70 -60 0 0 {name=l227 lab=vbias}
+C {lab_pin.sym} 70 0 0 0 {name=l228 lab=vss}
+T {holds gates low when off} 90 -50 0 0 0.2 0.2 {}
+T {signal device} 300 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -560 0 0 {name=CCSIG model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -590 0 0 {name=l229 lab=drain}
+C {lab_pin.sym} 300 -530 0 0 {name=l230 lab=gsig}
+T {tap, about 0.46 of drain with gate cap} 320 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -560 0 0 {name=CSHSIG model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -590 0 0 {name=l231 lab=gsig}
+C {lab_pin.sym} 400 -530 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 -560 0 0 {name=RBSIG W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 500 -590 0 0 {name=l233 lab=vbias}
+C {lab_pin.sym} 500 -530 0 0 {name=l234 lab=gsig}
+C {lab_pin.sym} 480 -560 0 0 {name=l235 lab=vss}
+T {25 kohm gate feed, pins the gate dc} 520 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -560 0 0 {name=RLSIG0 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -590 0 0 {name=l236 lab=vdd}
+C {lab_pin.sym} 600 -530 0 0 {name=l237 lab=fdetm1}
+C {lab_pin.sym} 580 -560 0 0 {name=l238 lab=vss}
+T {load, three 56 kohm units} 620 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -560 0 0 {name=RLSIG1 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -590 0 0 {name=l239 lab=fdetm1}
+C {lab_pin.sym} 700 -530 0 0 {name=l240 lab=fdetm2}
+C {lab_pin.sym} 680 -560 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 -560 0 0 {name=RLSIG2 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -590 0 0 {name=l242 lab=fdetm2}
+C {lab_pin.sym} 800 -530 0 0 {name=l243 lab=fdet}
+C {lab_pin.sym} 780 -560 0 0 {name=l244 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=CFASIG model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -590 0 0 {name=l245 lab=fdet}
+C {lab_pin.sym} 900 -530 0 0 {name=l246 lab=vdd}
+T {filter, 0.36 pf with cfb, tau about 90 ns with the comparator gate} 920 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -560 0 0 {name=CFBSIG model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -590 0 0 {name=l247 lab=fdet}
+C {lab_pin.sym} 1000 -530 0 0 {name=l248 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -350 0 0 {name=MSIG L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -350 0 0 {name=l249 lab=gsig}
+C {lab_pin.sym} 320 -350 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 320 -380 0 0 {name=l251 lab=dsig}
+C {lab_pin.sym} 320 -320 0 0 {name=l252 lab=vss}
+T {0.5 to 1.2 ua, weak inversion; wl set by offset} 340 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 450 -350 0 0 {name=RISOSIG W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 -380 0 0 {name=l253 lab=fdet}
+C {lab_pin.sym} 450 -320 0 0 {name=l254 lab=dsig}
+C {lab_pin.sym} 430 -350 0 0 {name=l255 lab=vss}
+T {100 kohm keeps gate feedthrough off the filter} 470 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -350 0 0 {name=MTNSIG L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -350 0 0 {name=l256 lab=pins_on}
+C {lab_pin.sym} 620 -350 0 0 {name=l257 lab=vss}
+C {lab_pin.sym} 620 -380 0 0 {name=l258 lab=vdet}
+C {lab_pin.sym} 620 -320 0 0 {name=l259 lab=fdet}
+T {pin gate} 640 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -350 0 0 {name=MTPSIG L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 730 -350 0 0 {name=l260 lab=pins_b}
+C {lab_pin.sym} 770 -350 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 770 -380 0 0 {name=l262 lab=fdet}
+C {lab_pin.sym} 770 -320 0 0 {name=l263 lab=vdet}
+T {idle replica, tap top plate at vdd like the drain at low frequency} 1200 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -560 0 0 {name=CCREP model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -590 0 0 {name=l266 lab=vdd}
+C {lab_pin.sym} 1200 -530 0 0 {name=l267 lab=grep}
+T {tap, about 0.46 of drain with gate cap} 1220 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -560 0 0 {name=CSHREP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -590 0 0 {name=l268 lab=grep}
+C {lab_pin.sym} 1300 -530 0 0 {name=l269 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -560 0 0 {name=RBREP W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -590 0 0 {name=l270 lab=vbias}
+C {lab_pin.sym} 1400 -530 0 0 {name=l271 lab=grep}
+C {lab_pin.sym} 1380 -560 0 0 {name=l272 lab=vss}
+T {25 kohm gate feed, pins the gate dc} 1420 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -560 0 0 {name=RLREP0 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -590 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 1500 -530 0 0 {name=l274 lab=frepm1}
+C {lab_pin.sym} 1480 -560 0 0 {name=l275 lab=vss}
+T {load, three 56 kohm units} 1520 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -560 0 0 {name=RLREP1 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 -590 0 0 {name=l276 lab=frepm1}
+C {lab_pin.sym} 1600 -530 0 0 {name=l277 lab=frepm2}
+C {lab_pin.sym} 1580 -560 0 0 {name=l278 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 -560 0 0 {name=RLREP2 W=1.41 L=240 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -590 0 0 {name=l279 lab=frepm2}
+C {lab_pin.sym} 1700 -530 0 0 {name=l280 lab=frep}
+C {lab_pin.sym} 1680 -560 0 0 {name=l281 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -560 0 0 {name=CFAREP model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -590 0 0 {name=l282 lab=frep}
+C {lab_pin.sym} 1800 -530 0 0 {name=l283 lab=vdd}
+T {filter, 0.36 pf with cfb, tau about 90 ns with the comparator gate} 1820 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -560 0 0 {name=CFBREP model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -590 0 0 {name=l284 lab=frep}
+C {lab_pin.sym} 1900 -530 0 0 {name=l285 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=MREP L=1 W=60 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 -350 0 0 {name=l286 lab=grep}
+C {lab_pin.sym} 1220 -350 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 1220 -380 0 0 {name=l288 lab=drep}
+C {lab_pin.sym} 1220 -320 0 0 {name=l289 lab=vss}
+T {0.5 to 1.2 ua, weak inversion; wl set by offset} 1240 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1350 -350 0 0 {name=RISOREP W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1350 -380 0 0 {name=l290 lab=frep}
+C {lab_pin.sym} 1350 -320 0 0 {name=l291 lab=drep}
+C {lab_pin.sym} 1330 -350 0 0 {name=l292 lab=vss}
+T {100 kohm keeps gate feedthrough off the filter} 1370 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -350 0 0 {name=MTNREP L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -350 0 0 {name=l293 lab=pins_on}
+C {lab_pin.sym} 1520 -350 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} 1520 -380 0 0 {name=l295 lab=vrep}
+C {lab_pin.sym} 1520 -320 0 0 {name=l296 lab=frep}
+T {pin gate} 1540 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -350 0 0 {name=MTPREP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1630 -350 0 0 {name=l297 lab=pins_b}
+C {lab_pin.sym} 1670 -350 0 0 {name=l298 lab=vdd}
+C {lab_pin.sym} 1670 -380 0 0 {name=l299 lab=frep}
+C {lab_pin.sym} 1670 -320 0 0 {name=l300 lab=vrep}
