@@ -87,6 +87,8 @@ if bit1 ge 0 and bit0 ge 0
   let result_high = bit1 gt half
   echo result = $&result
   echo result_high = $&result_high
+  let reads_10 = result eq 2
+  echo reads_10 = $&reads_10
 else
   echo failed: result not measured
 end

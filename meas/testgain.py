@@ -16,7 +16,9 @@ R0 = 50.0
 TPORT_DBM = -15.0
 
 # law run: a zero window, then one window per level, rising
-LAW_TARGETS_DBM = [-38.0 + 3 * n for n in range(12)]
+# the law starts at -32 dbm: below 5 mV the onset of the tone leaves up to 2 mV of slow settling at
+# ss_hot, more than the level itself, and no reading falls there
+LAW_TARGETS_DBM = [-32.0 + 3 * n for n in range(10)]
 LAW_ZERO_NS = 200.0
 LAW_LEVEL_NS = 300.0
 LAW_SPACING_NS = 60.0
@@ -191,6 +193,8 @@ def hold_deck(setup, precharge, stop):
             else:
                 bits[bit].append(f"0 {level}")
     vvp = os.path.join(ROOT, "build", "seq", "ikalna_seq.vvp")
+    if not os.path.isfile(vvp):
+        raise BenchError(f"no sequencer image {vvp}: run make rtl")
     return preamble("ikalna testgain, held states through ikalna_seq", setup) + TESTER_PINS + f"""
 .param tclk=20n
 vsup vdd 0 {{vdd}}
