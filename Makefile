@@ -91,20 +91,19 @@ det-mismatch: extra-decks
 sequence-mismatch: all
 	@mkdir -p doc/runs
 	@set -o pipefail; { echo "# made by: make sequence-mismatch (signoff sim runs/extra.toml sequence --corner tt --samples 10)"; \
-	  signoff sim runs/extra.toml sequence --corner tt --samples 10 -j 5 --out build/extra/sequence_mismatch; } \
+	  signoff sim runs/extra.toml sequence --corner tt --samples 10 -j 3 --out build/extra/sequence_mismatch; } \
 	  | tee doc/runs/sequence_mismatch.txt
 
 # every transistor bench once at each crossing of runs/crossings.toml, one sample, not in ci
-CROSSINGS := ss_hot_lowrc ff_cold_1v62_highrc ff_hot_1v62 sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := sparam noise power pdown att offset detector testgain sequence
+CROSSINGS := ss_hot_lowrc,ff_cold_1v62_highrc,ff_hot_1v62,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := sparam noise power pdown att offset detector supply_ripple testgain sequence
 crossings: all
 	@mkdir -p doc/runs
-	@set -o pipefail; { echo "# made by: make crossings"; \
-	  for corner in $(CROSSINGS); do \
-	    echo "## signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 5"; \
-	    signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 5 \
-	      --out build/crossings/$$corner || echo "signoff sim exited with status $$? at $$corner"; \
-	  done; } | tee doc/runs/crossings.txt
+	@set -o pipefail; { echo "# made by: make crossings (signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 5)"; \
+	  signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 5 \
+	    --out build/crossings || echo "signoff sim exited with status $$?"; \
+	  echo; echo "## every row at every crossing (build/crossings/spec/values.csv)"; \
+	  cat build/crossings/spec/values.csv; } | tee doc/runs/crossings.txt
 
 # the main job: the whole circuit through its test sequence at typical, with S21 and NF
 demo: all

@@ -7,7 +7,7 @@ ikalna whole circuit, test sequence under ikalna_seq
 .param tclk=20n
 .param tstart=101n
 .param thr=0.06
-.param vrep0={1.1246*vdd-0.3785}
+.param vrep0={1.1165*vdd-0.3559}
 
 vsup vdd 0 {vdd}
 xref vdd iref pd bench_iref
@@ -19,11 +19,12 @@ rterm rfin 0 50
 rload rfout 0 50
 
 * tester threshold: vthp at the zero-state vrep, vthn one threshold below it. d_cosim takes one
-* analysis per run, so the zero reading can't come first. The zero-state vrep read at the pins
-* at the five corners fits 1.1246 vdd - 0.3785 v - 0.73 mv/k (t - 27 c) within 3.4 mv; the
-* detector's current rises with temperature, so the fit needs the temperature term
-bthp vthp 0 v = {vrep0} - 0.73e-3 * (temper - 27)
-bthn vthn 0 v = {vrep0 - thr} - 0.73e-3 * (temper - 27)
+* analysis per run, so the zero reading can't come first. The zero-state vrep that testgain read
+* on the extracted core at the five corners fits 1.1165 vdd - 0.3559 v - 0.742 mv/k (t - 27 c)
+* within 3.7 mv (3.7 mv low at tt, 2.4 mv high at ss_hot); the detector's current rises with
+* temperature, so the fit needs the temperature term
+bthp vthp 0 v = {vrep0} - 0.742e-3 * (temper - 27)
+bthn vthn 0 v = {vrep0 - thr} - 0.742e-3 * (temper - 27)
 rdet vdet 0 10meg
 cdet vdet 0 20p
 rrep vrep 0 10meg

@@ -169,7 +169,16 @@ has the run that now covers it.
        0.18 mV at the next decision, 0.40 mV at ss_hot.
      - ``detector`` prints ripple_mv and kick_residual_mv; rows decision_ripple (1 mV at most)
        and kick_settling (1 mV at most) at every corner.
-@E4@
+   * - E4
+     - The sequence bench anchored vthp at 0.736 vdd + 0.187 V, a fit to schematic runs.
+     - minor
+     - testgain prints the zero-state vrep (vrep_zero_v). On the extracted core at the five
+       corners it is 1.6575 V (tt), 1.4074 V (ss_hot), 1.5031 V (ss_cold), 1.8122 V (ff_hot)
+       and 1.9022 V (ff_cold), from ``signoff sim signoff/ikalna.toml testgain``. The bench now
+       sets vthp to 1.1165 vdd - 0.3559 V - 0.742 mV/K (T - 27 C), which fits those within
+       3.7 mV, and states that error beside it. The error moves the threshold pair's common
+       mode, not vthp - vthn.
+     - ``sequence`` at every corner, and ``make sequence-mismatch``.
    * - E5
      - testgain's hold run fell to 5 to 14 ps steps while a step was on.
      - major

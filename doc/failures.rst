@@ -104,6 +104,25 @@ Time step blamed for a gate shift
    mean above its bias, and the step was cut to 0.25 ps. The cause was the solver tolerance (see
    the entry above), and the benches run at reltol 1e-4 with 16 to 20 ps steps.
 
+Level spread over corners
+   The first detector read 120 mV at tt and 76 mV at ss_hot at -19 dBm, because the law's gain
+   falls with n Ut and the devices ran at a fixed current. A typical part then carried twice the
+   level it needed, and its 25 dB step sat about 2 combined sigma from the threshold. The signal
+   gates now sit a fixed drop (roff) below a reference diode, so their current rises with
+   temperature, and the loads are 168 kohm. The spread is 83.0 mV (ss_hot) to 95.1 mV (ff_cold),
+   92.4 mV at tt (``signoff sim signoff/ikalna.toml detector`` at each corner).
+
+Carrier on the filter node
+   The drain of the detector device drove its filter capacitor directly, and 10 mV peak to peak of
+   the 2.44 GHz carrier reached the comparator. A 100 kohm res_high_po between drain and filter
+   node filters it twice. The ripple is now 0.47 mV at tt.
+
+Replica tap to vss
+   The replica's tap capacitor went to vss while the signal's goes to the drain, which follows
+   vdd through Ld. Supply ripple reached one gate only, and 30 mV peak at 50 MHz moved vrep - vdet by
+   +5.9 mV. The replica's tap has its top plate on vdd, and the shift is -0.07 mV at tt
+   (``supply_ripple``).
+
 Comparator
 ----------
 
@@ -132,6 +151,13 @@ Threshold gain against common mode
 Bisection step
    A 100 ps maximum step gave random decisions in the offset bench. It runs at 50 ps, checked
    against 20 ps.
+
+Threshold pair behind a stiff source
+   The offset bench drove the comparator through 25 kohm and 4 pF, while the detector's outputs
+   are far softer. Behind the detector's own network the signal pair's Cgd kicked its inputs and
+   the threshold lines (20 pF) did not move, so the threshold gain read 1.066 at tt. The threshold
+   pair's gates sit behind a copy of the detector's load and filter inside ikalna_cmp, and the bench
+   drives the signal pair through the detector's own values. The ratio is 1.0002 at tt.
 
 Sequencer
 ---------
@@ -199,3 +225,20 @@ One analysis per co-simulation
    held high, then ran the transient. d_cosim connected no ports in the second analysis (input
    counts 7/0) and the run gave no figure. The threshold now sits at the zero-state vrep that
    testgain read at the five corners, fitted as 0.736 vdd + 0.187 V (within 17 mV of each).
+
+Small steps under XSPICE
+   testgain's hold run fell to 5 to 14 ps steps while a step was on. ngspice cuts trtol from 7 to
+   1 in a circuit that holds XSPICE devices, and the hold and sequence runs carry ikalna_seq in
+   d_cosim. Both decks set ``xtrtol=7``, and the hold run at tt fell from 518 s to 259 s.
+
+Low end of the law at ss_hot
+   With the detector of the second cut, the law's two lowest points at ss_hot read 3.22 mV at
+   -38.5 dBm and 3.02 mV at -35.5 dBm, and testgain stopped on a law that was not monotonic. The
+   onset of the tone leaves a slow settling of 1 to 2 mV, larger than those levels. The lowest
+   held reading is 14.1 mV (the 25 dB step at ss_hot), so the law starts at -32 dBm. Its
+   first point still carries about 2 mV of that settling at ss_hot (5.4 mV at -32.6 dBm).
+
+Sequencer image missing
+   A testgain run on a fresh build found no build/seq/ikalna_seq.vvp. d_cosim warned and ran with
+   no ports, and the bench stopped only at its check of test_en. The bench now stops at once when
+   the image is missing.

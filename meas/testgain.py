@@ -145,7 +145,6 @@ def law_deck(setup, windows, stop):
         points.append(f"{start:.6e} {points[-1].split()[1]}")
         points.append(f"{start + 1e-9:.6e} {amplitude:.6e}")
     envelope = " ".join(points)
-    device = "@m.xdut.xdet.xm{0}.msky130_fd_pr__nfet_01v8[id]"
     return preamble("ikalna testgain, detector law", setup) + TESTER_PINS + f"""
 vsup vdd 0 {{vdd}}
 xref vdd iref off bench_iref
@@ -167,15 +166,13 @@ xdut vdd 0 rfin rfout tport iref off on off off off off cmp_q vthp vthn vdet vre
 .control
 set num_threads=1
 set wr_singlescale
-save v(xdut.fdet) v(xdut.frep) v(rfout) i(vout) {device.format('sig')} {device.format('rep')}
+save v(xdut.fdet) v(xdut.frep) v(rfout) i(vout)
 tran {TIME_STEP} {stop + 5e-9:.6e} 0 {TIME_STEP}
 let fdet = v(xdut.fdet)
 let frep = v(xdut.frep)
 let vout = v(rfout)
 let iout = i(vout)
-let isig = {device.format('sig')}
-let irep = {device.format('rep')}
-wrdata law_wave.txt fdet frep vout iout isig irep
+wrdata law_wave.txt fdet frep vout iout
 .endc
 .end
 """
@@ -450,7 +447,7 @@ def measure(setup):
 
     windows, stop = law_layout(figures["ac_s21_db"])
     values = run_deck(folder, "law", law_deck(setup, windows, stop))
-    wave = read_wave(os.path.join(folder, "law_wave.txt"), ["fdet", "frep", "vout", "iout", "isig", "irep"])
+    wave = read_wave(os.path.join(folder, "law_wave.txt"), ["fdet", "frep", "vout", "iout"])
     law, _ = build_law(wave, windows, stop)
     write_law(os.path.join(folder, "law.txt"), law)
     figures["law_min_mv"] = law.min_mv
