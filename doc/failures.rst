@@ -79,6 +79,8 @@ Switch on-resistance in the 15 dB step
    the att bench), which is listed as pending. A third try put half of the shunt in poly (a 28 um
    switch with four 101 ohm units in parallel) so that it would track the series poly; the spread
    stayed at 0.98 dB (14.99 dB at ff_cold to 15.97 dB at ss_hot) and the change was not kept.
+   The crossing runs (doc/runs/crossings.txt) add one more miss: 15.76 dB at ff, -40 C and 1.62 V
+   with high resistors, where the switches are slowest against the poly.
 
 Resistor heads without a temperature coefficient
    The kit's head resistance of res_high_po has no temperature coefficient, so resistors with
