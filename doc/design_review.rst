@@ -153,11 +153,13 @@ has the run that now covers it.
      - The detector's bias now tracks temperature. Three reference units carry about 25 uA from
        rref, and the signal gates sit roff (about 110 mV at 27 C) below the diode, so their
        current rises with temperature and offsets the fall of the law's gain with n Ut. The load
-       rose to 168 kohm in three units. At -19 dBm the level reads 92.4 mV (tt), 83.0 mV
-       (ss_hot) and 95.1 mV (ff_cold) in ``signoff sim signoff/ikalna.toml detector`` at each
-       corner, a spread of 12 mV where it was 44 mV.
+       rose to 168 kohm in three units. On the extracted core at -19 dBm the level reads 87.5 mV
+       (tt) and spreads from 79.0 mV (ss_hot) to 96.3 mV (ss_cold), 17 mV where it was 44 mV
+       (``signoff run signoff/ikalna.toml`` in CI at commit 65ccbff). The 25 dB step reads
+       30.8 mV at tt, 9 combined sigma (1.86 mV of detector, 2.65 mV of comparator) below the
+       threshold.
      - ``make sequence-mismatch`` runs the whole circuit at tt over 10 fixed-seed samples and
-       records how many read 10 (doc/runs/sequence_mismatch.txt).
+       records how many read 10 (doc/runs/sequence_mismatch.txt): 10 of 10.
    * - E3
      - The filtered outputs carried about 10 mV peak to peak of 2.44 GHz ripple at the high
        level, and the strobe pulled frep - fdet by up to 40 mV.
@@ -165,8 +167,9 @@ has the run that now covers it.
      - Each detector drain now reaches its filter node through 100 kohm of res_high_po, so the
        drain's carrier is filtered twice, and the filter is 0.36 pF to vdd on each side. The
        comparator's kick still reaches the filter node, but it is the same on both sides (E7)
-       and it settles within one clock period. At tt the ripple is 0.47 mV and the kick leaves
-       0.18 mV at the next decision, 0.40 mV at ss_hot.
+       and it settles within one clock period. On the extracted core the ripple is at most
+       0.35 mV and the kick leaves at most 0.65 mV at the next decision (ss_hot), in the CI run
+       at commit 65ccbff.
      - ``detector`` prints ripple_mv and kick_residual_mv; rows decision_ripple (1 mV at most)
        and kick_settling (1 mV at most) at every corner.
    * - E4
@@ -205,15 +208,16 @@ has the run that now covers it.
      - The threshold pair's gates now sit behind a copy of the detector's load and filter inside
        ikalna_cmp, so both pairs see the same kick. The offset bench drives the comparator
        through the detector's exact load resistors and filter capacitors. thr_gain_ratio reads
-       1.0002 at tt, with an offset sigma of 2.65 mV over 30 samples.
+       1.0002 at every corner, with an offset sigma of 2.35 to 3.20 mV over 30 samples (CI run
+       at commit 65ccbff).
      - ``offset`` at every corner; rows threshold_gain and offset_corners.
    * - E8
      - The replica's tap capacitor went to vss while the signal's goes to the drain, which
        follows vdd at low frequency, so 30 mV peak of 50 MHz on vdd shifted vrep - vdet by
        +5.9 mV toward a pass.
      - major
-     - The replica's tap has its top plate on vdd. With the same ripple the shift is -0.07 mV at
-       tt.
+     - The replica's tap has its top plate on vdd. With the same ripple the shift is -0.06 to
+       -0.10 mV over the five corners on the extracted core (CI run at commit 65ccbff).
      - ``supply_ripple`` prints ripple_shift_mv; row supply_shift (within 1 mV) at every corner.
    * - E9
      - A start edge while pd was high left done high with the last result, so a powered-down part

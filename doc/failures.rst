@@ -111,19 +111,20 @@ Level spread over corners
    falls with n Ut and the devices ran at a fixed current. A typical part then carried twice the
    level it needed, and its 25 dB step sat about 2 combined sigma from the threshold. The signal
    gates now sit a fixed drop (roff) below a reference diode, so their current rises with
-   temperature, and the loads are 168 kohm. The spread is 83.0 mV (ss_hot) to 95.1 mV (ff_cold),
-   92.4 mV at tt (``signoff sim signoff/ikalna.toml detector`` at each corner).
+   temperature, and the loads are 168 kohm. On the extracted core the level spreads from 79.0 mV
+   (ss_hot) to 96.3 mV (ss_cold), 87.5 mV at tt (CI run at commit 65ccbff).
 
 Carrier on the filter node
    The drain of the detector device drove its filter capacitor directly, and 10 mV peak to peak of
    the 2.44 GHz carrier reached the comparator. A 100 kohm res_high_po between drain and filter
-   node filters it twice. The ripple is now 0.47 mV at tt.
+   node filters it twice. The ripple is now 0.27 mV at tt and at most 0.35 mV on the extracted
+   core (CI run at commit 65ccbff).
 
 Replica tap to vss
    The replica's tap capacitor went to vss while the signal's goes to the drain, which follows
    vdd through Ld. Supply ripple reached one gate only, and 30 mV peak at 50 MHz moved vrep - vdet by
-   +5.9 mV. The replica's tap has its top plate on vdd, and the shift is -0.07 mV at tt
-   (``supply_ripple``).
+   +5.9 mV. The replica's tap has its top plate on vdd, and the shift is -0.08 mV at tt
+   (``supply_ripple``, CI run at commit 65ccbff).
 
 Comparator
 ----------

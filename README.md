@@ -3,7 +3,7 @@
 IKALNA is a 2.4 GHz low-noise amplifier hard macro on SKY130 for a wireless sensor-node receiver.
 It is an inductively degenerated cascode LNA with a production test mode, in which a low-cost tester
 injects one tone through an on-chip attenuator and reads RF gain back as a DC level and a two-bit
-result. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and draws 4.7 mA at typical (8.5 mW, see Results).
+result. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C and draws 8.4 mW at typical (see Results).
 
 The input device is noise-matched at a fixed current with a gate-source MIM capacitor (Cex) beside
 its own Cgs, so Lg + Ls stays at 6.8 nH. The same device alone would need about 19 nH, and since the
@@ -29,38 +29,71 @@ inductively degenerated CMOS low noise amplifier", IEEE TCAS-II, 2001).
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), from the `signoff run
-signoff/ikalna.toml` that `.ci/run` made on a clean clone on 2026-12-24 at the five corners of the
-specification (tt; ss and ff at 1.62 V and 1.98 V, -40 and 85 C). Rows marked pending are listed in
-signoff/pending.
+The figures below come from the `signoff run signoff/ikalna.toml` that `.ci/run` made on a clean
+clone at commit 65ccbff on 2026-12-24, at the five corners of the specification (tt; ss and ff at
+1.62 V and 1.98 V, -40 and 85 C). The drawn core (ikalna_pair, ikalna_bias, ikalna_det) runs
+from its extracted netlist, with capacitance only. ikalna_att, ikalna_cmp and the kit's buffers run
+from their schematics, and the column source says which cells carry each figure. Rows marked
+pending are listed in signoff/pending.
 
-| figure | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 11 dB | 17.43 dB | 13.61 dB, ss_cold | met |
-| noise figure at 2.44 GHz | at most 4.5 dB (3.0 dB at tt, stretch) | 2.00 dB | 2.93 dB, ss_hot | met |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -18.3 dB | -13.9 dB, ff_cold | met |
-| K, 0.1 to 10 GHz | above 1 | 5.82 | 3.90, ff_cold | met |
-| magnitude of delta, 0.1 to 10 GHz | below 1 | 0.888 | 0.890, ff_hot | met |
-| supply power, normal operation | at most 15 mW at tt | 8.52 mW | | met |
-| power-down current, reference off | at most 2 uA at ff_hot (stretch) | | 0.47 uA, ff_hot | met |
-| comparator offset sigma, 30 samples | at most 4 mV | 2.43 mV | 3.15 mV, ff_hot | met |
-| detector, vrep - vdet at -19 dBm into rfout | at least 60 mV | 120 mV | 76.1 mV, ss_hot | met |
-| test-mode S21 less AC S21 | within 1.5 dB | -0.57 dB | 0.86 dB, ss_cold | met |
-| whole-circuit result, 60 mV threshold | 10 at tt | 10 | | met |
-| -30 dBm step passes in the whole circuit | at every corner | yes | yes at all five | met |
-| done after start | at most 2000 ns | 1484.7 ns | 1484.8 ns, ss_cold | met |
-| drain load resistance (project row) | at least 300 ohm | 405 ohm | 357 ohm, ss_hot | met |
-| threshold pair gain over signal pair (project row) | 0.95 to 1.05 | 1.022 | 1.025, ff_cold | met |
-| 15 dB step loss (project row) | 14.5 to 15.5 dB | 15.00 dB | 14.49 dB, ff_hot | pending |
-| 25 dB step loss (project row) | 24.5 to 25.5 dB | 24.82 dB | 24.57 dB, ff_cold | met |
-| tport to rfin isolation, normal operation (project row) | at least 40 dB | 72.3 dB | 65.9 dB, ss_hot | met |
-| model S21 against transistors | within 1 dB | | | pending, no model yet |
-| sequencer bench, reset test, routed flow | | | | pending, not built |
+| figure | limit | tt | worst, where | source | status |
+|---|---|---|---|---|---|
+| S21 at 2.44 GHz | at least 11 dB | 16.54 dB | 14.52 dB, ss_hot | extracted core | met |
+| noise figure at 2.44 GHz | at most 4.5 dB (3.0 dB at tt, stretch) | 2.14 dB | 2.90 dB, ss_hot | extracted core | met |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -26.4 dB | -19.0 dB, ss_hot | extracted core | met |
+| K, 0.1 to 10 GHz | above 1 | 1.33 | 1.30, ss_cold | extracted core | met |
+| magnitude of delta, 0.1 to 10 GHz | below 1 | 0.887 | 0.892, ss_cold | extracted core | met |
+| supply power, normal operation | at most 15 mW at tt | 8.40 mW | | extracted core | met |
+| power-down current, reference off | at most 2 uA at ff_hot (stretch) | | 0.43 uA, ff_hot | extracted core | met |
+| comparator offset sigma, 30 samples | at most 4 mV | 2.65 mV | 3.20 mV, ff_hot | schematic (ikalna_cmp) | met |
+| detector, vrep - vdet at -19 dBm into rfout | at least 60 mV | 87.5 mV | 79.0 mV, ss_hot | extracted core, schematic ikalna_cmp | met |
+| test-mode S21 less AC S21 | within 1.5 dB | -0.41 dB | -0.64 dB, ss_cold | extracted core, schematic ikalna_att and ikalna_cmp | met |
+| whole-circuit result, 60 mV threshold | 10 at tt | 10 | | extracted core, schematic ikalna_att and ikalna_cmp | met |
+| -30 dBm step passes in the whole circuit | at every corner | yes | yes at all five | extracted core, schematic ikalna_att and ikalna_cmp | met |
+| done after start | at most 2000 ns | 1484.7 ns | 1484.8 ns, ss_cold | extracted core, schematic ikalna_att and ikalna_cmp | met |
+| drain load resistance (project row) | at least 300 ohm | 382 ohm | 336 ohm, ss_cold | extracted core | met |
+| threshold pair gain over signal pair (project row) | 0.95 to 1.05 | 1.0002 | 1.0002, every corner | schematic (ikalna_cmp) | met |
+| 15 dB step loss (project row) | 14.5 to 15.5 dB | 15.00 dB | 14.49 dB, ff_hot | schematic (ikalna_att) | pending |
+| 25 dB step loss (project row) | 24.5 to 25.5 dB | 24.82 dB | 24.56 dB, ff_cold | schematic (ikalna_att) | met |
+| tport to rfin isolation, normal operation (project row) | at least 40 dB | 72.3 dB | 65.9 dB, ss_hot | extracted core, schematic ikalna_att | met |
+| vdd - v(iref) from a pmos reference (project row) | at least 0.2 V | 0.93 V | 0.70 V, ss_cold | extracted core | met |
+| carrier ripple on frep - fdet (project row) | at most 1 mV | 0.27 mV | 0.35 mV, ff_cold | extracted core | met |
+| strobe kick left at the next decision (project row) | at most 1 mV | 0.27 mV | 0.65 mV, ss_hot | extracted core, schematic ikalna_cmp | met |
+| shift of vrep - vdet with 30 mV of 50 MHz on vdd (project row) | within 1 mV | -0.08 mV | -0.10 mV, ff_cold | extracted core | met |
+| model S21 against transistors | within 1 dB | | | | pending, no model yet |
+| sequencer bench, reset test, routed flow | | | | | pending, not built |
 
-Two runs outside CI are recorded in doc/runs: the whole circuit with pd raised during the sequence
-returns 00 with done 444.7 ns after start (`make pd-abort`), and the detector's zero-input sigma of
-vrep - vdet is 3.72 mV over 30 samples at tt (`make det-mismatch`). The sizing sweep behind the
-match is sweep/results.txt (`make sweep`).
+The drawn cells' own configurations pass DRC, LVS and their row: the pair's transit frequency is
+19.9 GHz at 5 mA at worst, the extracted mirror gives M1 4.09 mA at worst from 100 uA, and the
+detector's zero-input frep - fdet is below 0.1 uV at every corner.
+
+Runs outside CI are recorded in doc/runs with the command that made each:
+
+| run | command | result |
+|---|---|---|
+| test decision under mismatch | `make sequence-mismatch` | 10 of 10 samples read 10 at tt; the 25 dB step reads 30.8 mV (sigma 1.73 mV) against the 60 mV threshold |
+| detector zero-input sigma | `make det-mismatch` | 1.86 mV over 30 samples at tt, extracted detector |
+| crossings | `make crossings` | every row met at seven crossings except the 15 dB step, 15.76 dB at ff, -40 C, 1.62 V with high resistors |
+| pd during the sequence | `make pd-abort` | 00 with done 444.7 ns after start, recorded on the schematics of the first cut |
+
+The sizing sweep behind the match is sweep/results.txt (`make sweep`).
+
+## Layout
+
+The drawn core is ikalna_pair, ikalna_bias and ikalna_det, each from one Magic Tcl script in
+layout/, built into build/gds by `make layout`. Each has its own analog configuration in signoff/
+(DRC in Magic and KLayout, LVS in netgen, extraction with capacitance only, and one row of the
+block alone), and signoff/ikalna.toml simulates the three from their extracted netlists.
+
+| cell | area | matching | own row |
+|---|---|---|---|
+| ikalna_pair | 401.2 um2 | M1 and M2 as one merged stack of 50 fingers, gates contacted at both ends | transit frequency at 5 mA |
+| ikalna_bias | 86.7 um2 | mirror diode as a unit finger of M1's size, in line with dummies | M1's current at 100 uA of reference |
+| ikalna_det | 8835.7 um2 | signal, replica and reference units in common centroid with dummies, loads interleaved, filters mirrored | zero-input frep - fdet |
+
+![ikalna_pair](doc/img/ikalna_pair_layout.png)
+![ikalna_bias](doc/img/ikalna_bias_layout.png)
+![ikalna_det](doc/img/ikalna_det_layout.png)
 
 ## Use
 
@@ -80,7 +113,8 @@ signoff/, followed by the pending list and the time of each bench):
     make check
 
 `.ci/run` installs the Python packages the tests import and calls `make check`. `make sweep`
-reruns the sizing sweep (sweep/results.txt), and `make pd-abort` and `make det-mismatch` make the
+reruns the sizing sweep (sweep/results.txt), `make plots` draws the layout pictures from the GDS,
+and `make sequence-mismatch`, `make det-mismatch`, `make crossings` and `make pd-abort` make the
 runs recorded in doc/runs.
 
 ## Layout of the project
@@ -90,6 +124,7 @@ runs recorded in doc/runs.
 | xschem | leaf schematics and symbols: ikalna_pair, ikalna_bias, ikalna_att, ikalna_det, ikalna_cmp |
 | cells | SPICE levels above the leaves: the Q 10 inductor, ikalna_lna and the top ikalna |
 | rtl, tb | the test sequencer ikalna_seq and its self-checking testbench |
+| layout | one Magic Tcl script for each drawn cell |
 | benches | one ngspice deck for each bench of signoff/ikalna.toml |
 | meas | measurement code: RF figures from the S-parameter and noise data, the test-mode gain and its law |
 | sweep | the sizing sweep and its recorded table |
