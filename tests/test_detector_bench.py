@@ -1,7 +1,11 @@
 import os
 import subprocess
+import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "runs"))
+import derive  # noqa: E402
+
 WORK = os.path.join(ROOT, "build", "test")
 
 CONFIG = """include = "signoff/ikalna.limits.toml"
@@ -19,12 +23,9 @@ def test_missing_rfout_load_fails():
     """With no 50 ohm load at rfout the detector bench must give no figure, not a
     level read against an unloaded output."""
     os.makedirs(WORK, exist_ok=True)
-    with open(os.path.join(ROOT, "benches", "detector.sp")) as handle:
-        deck = handle.read().splitlines()
+    deck = derive.bench("detector.sp").splitlines()
     kept = [line for line in deck if not line.startswith(("rload ", "vload "))]
     assert len(kept) == len(deck) - 2
-    kept = [line.replace(".include ../cells/", ".include ../../cells/")
-            .replace(".include reference.spice", ".include ../../benches/reference.spice") for line in kept]
     with open(os.path.join(WORK, "detector_noload.sp"), "w") as handle:
         handle.write("\n".join(kept) + "\n")
     with open(os.path.join(WORK, "noload.toml"), "w") as handle:
