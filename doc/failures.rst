@@ -245,3 +245,11 @@ Sequencer image missing
    A testgain run on a fresh build found no build/seq/ikalna_seq.vvp. d_cosim warned and ran with
    no ports, and the bench stopped only at its check of test_en. The bench now stops at once when
    the image is missing.
+
+Sequencer image behind a path with capitals
+   A CI run in a folder named by mktemp (tmp.lolrh455Ck) read every held state as idle, and one
+   hold run hung. ngspice lowercases the .model line, so the d_cosim argument named
+   /tmp/tmp.lolrh455ck/... and Icarus found no file. testgain now copies the image into its run
+   folder and names it ./ikalna_seq.vvp, and it stops on Icarus's "unable to open" and on
+   d_cosim's port-count warning. The sequence bench takes the image through signoff's $ROOT, which
+   was not affected.

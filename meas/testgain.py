@@ -3,6 +3,7 @@ import bisect
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -178,7 +179,7 @@ wrdata law_wave.txt fdet frep vout iout
 """
 
 
-def hold_deck(setup, precharge, stop):
+def hold_deck(setup, folder, precharge, stop):
     amplitude = math.sqrt(8 * R0 * 10 ** (TPORT_DBM / 10) * 1e-3)
     bits = {1: [], 0: []}
     for index, (_, select, start, _) in enumerate(hold_times()):
@@ -189,9 +190,12 @@ def hold_deck(setup, precharge, stop):
                 bits[bit].append(f"{start + 100e-12:.6e} {level}")
             else:
                 bits[bit].append(f"0 {level}")
-    vvp = os.path.join(ROOT, "build", "seq", "ikalna_seq.vvp")
-    if not os.path.isfile(vvp):
-        raise BenchError(f"no sequencer image {vvp}: run make rtl")
+    # ngspice lowercases the .model line, so a project path with capitals names no file; the
+    # image goes into the run folder, where ngspice starts, under a lowercase name
+    image = os.path.join(ROOT, "build", "seq", "ikalna_seq.vvp")
+    if not os.path.isfile(image):
+        raise BenchError(f"no sequencer image {image}: run make rtl")
+    shutil.copyfile(image, os.path.join(folder, "ikalna_seq.vvp"))
     return preamble("ikalna testgain, held states through ikalna_seq", setup) + TESTER_PINS + f"""
 .param tclk=20n
 vsup vdd 0 {{vdd}}
@@ -225,7 +229,7 @@ rhold0 hold0_src hold_sel0 50
 * sequencer in icarus; bridge delays set, since they default to 1 ns
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=300p
+.model seq_logic d_cosim simulation="ivlng" sim_args=["./ikalna_seq.vvp"] delay=300p
 ain [clk rst_n start pd hold_sel1 hold_sel0 cmp_q] [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d] to_logic
 aseq [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d]
 + [test_en_d att_hi_d att_lo_d strobe_d pins_on_d result1_d result0_d done_d] seq_logic
@@ -267,7 +271,8 @@ wrdata hold_wave.txt vdet vrep vout iout test_en att_hi att_lo pins_on done
 # running and reading
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
-                        r"|no such vector|could not find|unknown subckt|cannot open", re.IGNORECASE)
+                        r"|no such vector|could not find|unknown subckt|cannot open|unable to open"
+                        r"|mismatched xspice/co-simulator", re.IGNORECASE)
 
 
 def run_deck(folder, name, text):
@@ -455,7 +460,7 @@ def measure(setup):
     quiescent = mean(wave, wave["frep"], windows[1][1] - WINDOW, windows[1][1])
 
     stop = hold_times()[-1][3]
-    run_deck(folder, "hold", hold_deck(setup, quiescent, stop))
+    run_deck(folder, "hold", hold_deck(setup, folder, quiescent, stop))
     wave = read_wave(os.path.join(folder, "hold_wave.txt"),
                      ["vdet", "vrep", "vout", "iout", "test_en", "att_hi", "att_lo", "pins_on", "done"])
     readings = read_holds(wave, setup["vdd"])
