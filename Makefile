@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 
-.PHONY: all netlist layout rtl test unit logic signoff check demo sweep extra-decks pd-abort det-mismatch sequence-mismatch crossings plots clean
+.PHONY: all netlist layout rtl test unit logic signoff check demo sweep extra-decks pd-abort stress det-mismatch sequence-mismatch crossings plots datasheet flow clean
 
 all: netlist rtl layout
 
@@ -32,8 +32,17 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
 # top views of the drawn cells for the documentation, with the klayout module
+# the curves and tables come from the files of a sign-off run, by default the last one here
+SPEC ?= build/signoff/ikalna/spec
+RUN ?= the last signoff run here
+
 plots: layout
 	$(or $(PYTHON_EXE),/opt/eda/bin/python) tools/plot_layout.py $(LAYOUTS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_curves.py $(SPEC)
+
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py $(SPEC) "$(RUN)" > doc/datasheet_tables.rst
 
 # the co-simulation image holds the rtl alone, since the icarus shim binds the first top module
 rtl: build/seq/ikalna_seq.vvp
@@ -42,12 +51,12 @@ build/seq/ikalna_seq.vvp: rtl/ikalna_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $<
 
-build/seq/ikalna_seq_tb.vvp: rtl/ikalna_seq.sv tb/ikalna_seq_tb.sv
-	@mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $^
-
-logic: build/seq/ikalna_seq_tb.vvp
-	vvp -n $<
+# tb/logic.sh exits 0 on failed checks, since sign-off judges its figures, so make reads them here
+logic:
+	@mkdir -p build/logic
+	@set -o pipefail; bash tb/logic.sh | tee build/logic/stdout.txt
+	@grep -qx 'failures = 0' build/logic/stdout.txt && grep -qx 'unknown_outputs = 0' build/logic/stdout.txt \
+	  || { echo "logic: failed checks or unknown outputs (build/logic)" >&2; exit 1; }
 	TMPDIR=/tmp yosys -q -p 'read_slang rtl/ikalna_seq.sv; synth -top ikalna_seq; check -assert'
 
 unit:
@@ -83,6 +92,14 @@ pd-abort: extra-decks
 	@set -o pipefail; { echo "# made by: make pd-abort (signoff sim runs/extra.toml pd_abort --corner tt)"; \
 	  signoff sim runs/extra.toml pd_abort --corner tt -j 1 --out build/extra/pd_abort; } | tee doc/runs/pd_abort.txt
 
+# the largest voltage across the pair's terminals against input power, extracted core at tt
+stress: all
+	@mkdir -p doc/runs
+	@set -o pipefail; { echo "# made by: make stress (signoff sim runs/extra.toml stress --corner tt)"; \
+	  signoff sim runs/extra.toml stress --corner tt -j 1 --out build/extra/stress; \
+	  echo; echo "## worst terminal pair at each level (build/extra/stress/spec/stress/tt/command.log)"; \
+	  grep '^#' build/extra/stress/spec/stress/tt/command.log; } | tee doc/runs/stress.txt
+
 det-mismatch: extra-decks
 	@mkdir -p doc/runs
 	@set -o pipefail; { echo "# made by: make det-mismatch (signoff sim runs/extra.toml det_zero --corner tt --samples 30)"; \
@@ -108,6 +125,11 @@ crossings: all
 # the main job: the whole circuit through its test sequence at typical, with S21 and NF
 demo: all
 	signoff sim signoff/ikalna.toml sequence sparam noise --corner tt -j 3 --out build/demo
+
+# the sequencer through the stock OpenROAD flow in build/flow, and its routed top view
+flow:
+	bash flow/run.sh
+	$(or $(PYTHON_EXE),/opt/eda/bin/python) tools/plot_flow.py build/flow/results/sky130hd/ikalna_seq/base/6_final.gds
 
 clean:
 	rm -rf build

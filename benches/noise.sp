@@ -37,7 +37,8 @@ let iref_headroom_v = v(vdd) - v(iref)
 let v_iref = v(iref)
 echo "v_iref = $&v_iref"
 echo "iref_headroom_v = $&iref_headroom_v"
-noise v(rfout) vs lin 5 2.42e9 2.46e9
+* wide for the datasheet curve; the row reads 2.44 ghz, a point of the grid
+noise v(rfout) vs lin 46 2.0e9 2.9e9
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise.txt inoise

@@ -177,6 +177,32 @@ Bridge thresholds
    An adc bridge with in_low below in_high passes an edge through x, and 0 to x to 1 counts as two
    rising clock edges. The bridges have equal thresholds.
 
+Gain parts of the logic testbench
+   The first parts scaled the model's gm by 0.5 and 2 on a square-law estimate, and both still
+   read 10. At 0.5 the high step stayed above the threshold, and at 2 the low step read 47.5 mV,
+   because the gain flattens near 21 dB once the input match leaves 50 ohm. A sweep of the scale
+   from 0.2 to 6 on the model gave 0.2 for a part that reads 00 and 6 for one that reads 11.
+
+Reading window of the hold check
+   The hold check first required the step reading to lie between 40 and 300 mV at typical. On the
+   model the high step holds 378 mV and the low step 30 mV, so neither passed. The tester's rule,
+   as testgain applies it, takes the high step unless it exceeds 300 mV, with no lower floor, and
+   the check now follows that rule.
+
+Sequencer flow
+--------------
+
+Antenna check on an empty report
+   The first flow script looked for "Found 0 ... violations" in the router's antenna log, and
+   stopped on a clean route because check_antennas leaves that report empty when there are none.
+   flow/run.sh now reads the router's violation and antenna counts from the route stage's
+   metrics file and fails when a key is missing.
+
+Clock target of abc
+   The flow takes abc's clock target from the first -period in the SDC and reads it as
+   picoseconds, so the 20 ns clock would have asked abc for 20 ps. flow/config.mk sets
+   ABC_CLOCK_PERIOD_IN_PS to 20000.
+
 Bench and tool traps
 --------------------
 
