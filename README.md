@@ -30,7 +30,7 @@ inductively degenerated CMOS low noise amplifier", IEEE TCAS-II, 2001).
 ## Results
 
 The figures below come from the `signoff run signoff/ikalna.toml` that `.ci/run` made on a clean
-clone at commit 65ccbff on 2026-12-24, at the five corners of the specification (tt; ss and ff at
+clone at commit 76b455d on 2026-12-24, at the five corners of the specification (tt; ss and ff at
 1.62 V and 1.98 V, -40 and 85 C). The drawn core (ikalna_pair, ikalna_bias, ikalna_det) runs
 from its extracted netlist, with capacitance only. ikalna_att, ikalna_cmp and the kit's buffers run
 from their schematics, and the column source says which cells carry each figure. Rows marked
@@ -60,8 +60,32 @@ pending are listed in signoff/pending.
 | carrier ripple on frep - fdet (project row) | at most 1 mV | 0.27 mV | 0.35 mV, ff_cold | extracted core | met |
 | strobe kick left at the next decision (project row) | at most 1 mV | 0.27 mV | 0.65 mV, ss_hot | extracted core, schematic ikalna_cmp | met |
 | shift of vrep - vdet with 30 mV of 50 MHz on vdd (project row) | within 1 mV | -0.08 mV | -0.10 mV, ff_cold | extracted core | met |
-| model S21 against transistors | within 1 dB | | | | pending, no model yet |
-| sequencer bench, reset test, routed flow | | | | | pending, not built |
+| model S21 less transistor S21 at 2.44 GHz | within 1 dB | 4.9e-6 dB | -7.1e-5 dB, ff_cold | model against the extracted core | met |
+| failed checks of the sequencer testbench around the model | 0 | 0 | | RTL and model in Icarus | met |
+| outputs unknown after reset | 0 | 0 | | RTL and model in Icarus | met |
+| route violations of the sequencer | 0 | 0 | | routed ikalna_seq, sky130hd | met |
+| worst setup slack at slow and fast, 5% derate | at least 0 ns | | 4.19 ns, slow | routed ikalna_seq, sky130hd | met |
+| worst hold slack at slow and fast, 5% derate | at least 0 ns | | 0.101 ns, fast | routed ikalna_seq, sky130hd | met |
+
+That `.ci/run` finished in 1783 s on 8 cores, with every configuration OPEN or PASS. The rows
+and items not met stand in signoff/pending, which reads:
+
+```
+ikalna:spec:loss_high       14.49 dB at ff_hot against 14.5 to 15.5, and 15.76 dB at the ff, -40 C, 1.62 V crossing with high resistors (make crossings); the 15 dB step spreads about 1 dB with switch on-resistance, after three attempts (doc/failures.rst)
+detector_target             the plan's 80 mV at ss_hot and ff_hot is missed at ss_hot, 79.0 mV on the extracted core (84.7 mV at ff_hot); the row's 60 mV is met
+testgain_time               testgain takes up to 20 minutes a corner (1171 s in CI at commit 76b455d) against an aim of 8; its steps stay at 20 ps since E5, and the time is the cost of each point of the whole circuit on the extracted core over 4.5 us
+drain_tap_load              the detector divider puts 125 to 140 fF on the cascode drain against an aim of 50 to 100 fF
+injection_gating            the and2b cells pass att_hi and att_lo gated by pd alone, so a step injects while test_en is low; ikalna_seq never raises a step without test_en, and no row holds the case (found while writing the model)
+detector_bias               on the extracted detector at tt each filter node sits about 0.13 V below vdd behind 166 kohm, near 0.8 uA a branch, where the plan's test-mode section gives about 10 uA and 0.25 V; inferred from the model bench's AC and law runs and not checked further
+reading_window              the plan's test-mode section has the tester read the step whose level lies between 40 and 300 mV; testgain and the datasheet take the high step unless it exceeds 300 mV, with no lower floor, and at tt the model holds 378 mV and 30 mV on the two steps
+threshold_fit_model         the model's zero-input vrep at the pins, with the tester's 10 Mohm, is 1.645 V at tt against 1.654 V from the threshold fit of the sequence bench; the fit is within 3.7 mV of the transistor runs, and the 9 mV moves only the threshold pair's common mode
+```
+
+The datasheet, doc/datasheet.rst, gives every row at every corner with its source, the model
+against the transistors, the tester's procedure, constants and detector law, and the curves.
+The planted faults (Lg and Ls swapped in the LNA level, the 25 dB step's series resistor drawn
+at the 15 dB step's width, the low strobe's result taken one state early in the sequencer, and
+the mirror finger drawn narrow in ikalna_bias's layout) are each caught by the run.
 
 The drawn cells' own configurations pass DRC, LVS and their row: the pair's transit frequency is
 19.9 GHz at 5 mA at worst, the extracted mirror gives M1 4.09 mA at worst from 100 uA, and the
@@ -75,6 +99,7 @@ Runs outside CI are recorded in doc/runs with the command that made each:
 | detector zero-input sigma | `make det-mismatch` | 1.86 mV over 30 samples at tt, extracted detector |
 | crossings | `make crossings` | every row met at seven crossings except the 15 dB step, 15.76 dB at ff, -40 C, 1.62 V with high resistors |
 | pd during the sequence | `make pd-abort` | 00 with done 444.7 ns after start, recorded on the schematics of the first cut |
+| pair stress against input power | `make stress` | the cascode drain reaches 1.98 V against the substrate at -30.8 dBm at rfin at tt, extracted core |
 
 The sizing sweep behind the match is sweep/results.txt (`make sweep`).
 
@@ -95,6 +120,11 @@ block alone), and signoff/ikalna.toml simulates the three from their extracted n
 ![ikalna_bias](doc/img/ikalna_bias_layout.png)
 ![ikalna_det](doc/img/ikalna_det_layout.png)
 
+The sequencer ikalna_seq is placed and routed by the kit's stock OpenROAD flow on sky130hd
+(`make flow`, flow/run.sh) in a die of 80 um by 80 um.
+
+![ikalna_seq](doc/img/ikalna_seq_layout.png)
+
 ## Use
 
 The tools are those of the chip image: ngspice 45, xschem, Icarus Verilog, Yosys with read_slang,
@@ -113,9 +143,11 @@ signoff/, followed by the pending list and the time of each bench):
     make check
 
 `.ci/run` installs the Python packages the tests import and calls `make check`. `make sweep`
-reruns the sizing sweep (sweep/results.txt), `make plots` draws the layout pictures from the GDS,
-and `make sequence-mismatch`, `make det-mismatch`, `make crossings` and `make pd-abort` make the
-runs recorded in doc/runs.
+reruns the sizing sweep (sweep/results.txt). After a sign-off run, `make plots` draws the layout
+pictures and the datasheet's curves, and `make datasheet RUN="..."` types out the datasheet's
+tables (doc/datasheet_tables.rst), both from the files of that run. `make flow` places and routes
+the sequencer alone. `make sequence-mismatch`, `make det-mismatch`, `make crossings`,
+`make pd-abort` and `make stress` make the runs recorded in doc/runs.
 
 ## Layout of the project
 
@@ -123,10 +155,14 @@ runs recorded in doc/runs.
 |---|---|
 | xschem | leaf schematics and symbols: ikalna_pair, ikalna_bias, ikalna_att, ikalna_det, ikalna_cmp |
 | cells | SPICE levels above the leaves: the Q 10 inductor, ikalna_lna and the top ikalna |
-| rtl, tb | the test sequencer ikalna_seq and its self-checking testbench |
+| rtl, tb | the test sequencer ikalna_seq, its self-checking testbench around the model, and its reset test |
+| model | ikalna_model, the real-number model of the macro |
+| flow | the OpenROAD flow script, settings and constraints of ikalna_seq |
 | layout | one Magic Tcl script for each drawn cell |
 | benches | one ngspice deck for each bench of signoff/ikalna.toml |
-| meas | measurement code: RF figures from the S-parameter and noise data, the test-mode gain and its law |
+| meas | measurement code: RF figures from the S-parameter and noise data, the test-mode gain and its law, the model's block runs, the pair's stress |
+| tests | unit tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| tools | plots, the datasheet's tables and the time of each bench |
 | sweep | the sizing sweep and its recorded table |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures and recorded runs |
+| doc | datasheet, design review, design failures and recorded runs |
