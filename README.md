@@ -72,13 +72,13 @@ and items not met stand in signoff/pending, which reads:
 
 ```
 ikalna:spec:loss_high       14.49 dB at ff_hot against 14.5 to 15.5, and 15.76 dB at the ff, -40 C, 1.62 V crossing with high resistors (make crossings); the 15 dB step spreads about 1 dB with switch on-resistance, after three attempts (doc/failures.rst)
-detector_target             the plan's 80 mV at ss_hot and ff_hot is missed at ss_hot, 79.0 mV on the extracted core (84.7 mV at ff_hot); the row's 60 mV is met
-testgain_time               testgain takes up to 20 minutes a corner (1171 s in CI at commit 76b455d) against an aim of 8; its steps stay at 20 ps since E5, and the time is the cost of each point of the whole circuit on the extracted core over 4.5 us
-drain_tap_load              the detector divider puts 125 to 140 fF on the cascode drain against an aim of 50 to 100 fF
-injection_gating            the and2b cells pass att_hi and att_lo gated by pd alone, so a step injects while test_en is low; ikalna_seq never raises a step without test_en, and no row holds the case (found while writing the model)
-detector_bias               on the extracted detector at tt each filter node sits about 0.13 V below vdd behind 166 kohm, near 0.8 uA a branch, where the plan's test-mode section gives about 10 uA and 0.25 V; inferred from the model bench's AC and law runs and not checked further
-reading_window              the plan's test-mode section has the tester read the step whose level lies between 40 and 300 mV; testgain and the datasheet take the high step unless it exceeds 300 mV, with no lower floor, and at tt the model holds 378 mV and 30 mV on the two steps
-threshold_fit_model         the model's zero-input vrep at the pins, with the tester's 10 Mohm, is 1.645 V at tt against 1.654 V from the threshold fit of the sequence bench; the fit is within 3.7 mV of the transistor runs, and the 9 mV moves only the threshold pair's common mode
+plan:detector_target        the plan's 80 mV at ss_hot and ff_hot is missed at ss_hot, 79.0 mV on the extracted core (84.7 mV at ff_hot); the row's 60 mV is met
+plan:testgain_time          testgain takes up to 20 minutes a corner (1171 s in CI at commit 76b455d) against an aim of 8; its steps stay at 20 ps since E5, and the time is the cost of each point of the whole circuit on the extracted core over 4.5 us
+plan:drain_tap_load         the detector divider puts 125 to 140 fF on the cascode drain against an aim of 50 to 100 fF
+circuit:injection_gating    the and2b cells pass att_hi and att_lo gated by pd alone, so a step injects while test_en is low; ikalna_seq never raises a step without test_en, and no row holds the case (found while writing the model)
+plan:detector_bias          on the extracted detector at tt each filter node sits about 0.13 V below vdd behind 166 kohm, near 0.8 uA a branch, where the plan's test-mode section gives about 10 uA and 0.25 V; inferred from the model bench's AC and law runs and not checked further
+plan:reading_window         the plan's test-mode section has the tester read the step whose level lies between 40 and 300 mV; testgain and the datasheet take the high step unless it exceeds 300 mV, with no lower floor, and at tt the model holds 378 mV and 30 mV on the two steps
+model:threshold_fit         the model's zero-input vrep at the pins, with the tester's 10 Mohm, is 1.645 V at tt against 1.654 V from the threshold fit of the sequence bench; the fit is within 3.7 mV of the transistor runs, and the 9 mV moves only the threshold pair's common mode
 ```
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its source, the model
