@@ -142,8 +142,8 @@ signoff/, followed by the pending list and the time of each bench):
 
     make check
 
-`.ci/run` installs the Python packages the tests import and calls `make -j2 check`, so the
-unit tests run beside the sign-off. `make sweep` reruns the sizing sweep (sweep/results.txt). After a sign-off run, `make plots` draws the layout
+`.ci/run` installs the Python packages the tests import and calls `make check`. `make sweep`
+reruns the sizing sweep (sweep/results.txt). After a sign-off run, `make plots` draws the layout
 pictures and the datasheet's curves, and `make datasheet RUN="..."` types out the datasheet's
 tables (doc/datasheet_tables.rst), both from the files of that run. `make flow` places and routes
 the sequencer alone. `make sequence-mismatch`, `make det-mismatch`, `make crossings`,
