@@ -198,6 +198,13 @@ Antenna check on an empty report
    flow/run.sh now reads the router's violation and antenna counts from the route stage's
    metrics file and fails when a key is missing.
 
+Flow under a parallel make
+   A CI run with make -j2 check (commit c3cb423) stopped the flow bench before the floorplan,
+   with "No rule to make target ... 2_1_floorplan.sdc". The stock flow's make inherited the
+   parent's job settings and ran its rules in parallel, which they do not allow. CI went back to
+   a plain make check, and flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL, after which the
+   bench under a make -j2 parent gave 0 violations, 4.19 ns and 0.101 ns, as before.
+
 Clock target of abc
    The flow takes abc's clock target from the first -period in the SDC and reads it as
    picoseconds, so the 20 ns clock would have asked abc for 20 ps. flow/config.mk sets

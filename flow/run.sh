@@ -45,6 +45,8 @@ setting() {
 }
 
 export TMPDIR=/tmp
+# a parent make's job settings would reach the stock flow, whose rules are not safe in parallel
+unset MAKEFLAGS MFLAGS MAKELEVEL
 cd "$run_dir"
 orfs finish > flow.log 2>&1 \
   || fail "the OpenROAD flow stopped at $(ls -t "$logs" 2> /dev/null | head -1) (see $run_dir/flow.log)"
