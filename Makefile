@@ -31,11 +31,11 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/gds/$*.log)" >&2; exit 1; }
 
-# top views of the drawn cells for the documentation, with the klayout module
 # the curves and tables come from the files of a sign-off run, by default the last one here
 SPEC ?= build/signoff/ikalna/spec
 RUN ?= the last signoff run here
 
+# top views of the drawn cells with the klayout module, then the curves
 plots: layout
 	$(or $(PYTHON_EXE),/opt/eda/bin/python) tools/plot_layout.py $(LAYOUTS)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
