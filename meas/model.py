@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LNA = os.path.join(ROOT, "cells", "ikalna_lna.spice")
 MODEL = os.path.join(ROOT, "model", "ikalna_model.sv")
@@ -130,6 +132,10 @@ def control(body):
 def echo_complex(name, vector):
     return (f"let {name}_re = real({vector})\nlet {name}_im = imag({vector})\n"
             f"echo mdv {name} $&{name}_re $&{name}_im\n")
+
+
+def complex_value(values, name):
+    return complex(*values[name][:2])
 
 
 def passives_deck(setup, elements):
@@ -466,83 +472,6 @@ echo mdv input_noise $&density
 """)
 
 
-# running and reading
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
-                        r"|no such vector|could not find|unknown subckt|cannot open|unable to open"
-                        r"|measure .* failed|out of interval", re.IGNORECASE)
-
-
-def parse_values(lines, name="deck"):
-    """'mdv NAME NUMBER...' lines; a repeated name or a word in place of a number fails."""
-    values = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) < 2 or fields[0] != "mdv":
-            continue
-        if len(fields) < 3:
-            raise BenchError(f"{name}: no value in '{line.strip()}'")
-        try:
-            numbers = [float(field) for field in fields[2:]]
-        except ValueError:
-            raise BenchError(f"{name}: unreadable value line '{line.strip()}'")
-        if not all(math.isfinite(number) for number in numbers):
-            raise BenchError(f"{name}: nan or inf in '{line.strip()}'")
-        if fields[1] in values:
-            raise BenchError(f"{name}: {fields[1]} given twice")
-        values[fields[1]] = numbers
-    return values
-
-
-def run_deck(folder, name, text, expect):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log_path) as handle:
-        lines = handle.read().splitlines()
-    errors = [line for line in lines if ERROR_LINE.search(line)]
-    if status != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed (status {status}): {'; '.join(errors[:3])}; see {log_path}")
-    values = parse_values(lines, name)
-    missing = [key for key in expect if key not in values]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}; see {log_path}")
-    return values
-
-
-def read_columns(path, count):
-    """wrdata with wr_singlescale: the scale, then count columns."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no data file {path}")
-    columns = [[] for _ in range(count + 1)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != count + 1:
-                raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {count + 1}")
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in row):
-                raise BenchError(f"{path}:{number}: nan or inf")
-            for column, value in zip(columns, row):
-                column.append(value)
-    if len(columns[0]) < 5:
-        raise BenchError(f"{path} holds {len(columns[0])} rows")
-    return columns
-
-
-def complex_value(values, name):
-    return complex(*values[name][:2])
-
-
 # small-signal pair
 
 def pair_elements(y):
@@ -719,7 +648,7 @@ def settled(samples):
 
 def law_levels(columns):
     """Settled difference, replica level and gate amplitude in each window."""
-    time, difference, replica, gate = columns
+    time, difference, replica, gate = columns["scale"], columns["difference"], columns["replica"], columns["gate"]
     spacing = LAW_SPACING_NS * 1e-9
     results = []
     for _, start, stop in law_windows():
@@ -780,7 +709,7 @@ def extract(setup):
     add("f0_hz", F0, "frequency of the small-signal runs")
     add("iref_a", IREF, "reference current of the runs")
 
-    values = run_deck(folder, "passives", passives_deck(setup, elements), list(ROLES))
+    values = spice.run(folder, "passives", passives_deck(setup, elements), "mdv", list(ROLES))
     for role in ("cin", "cex", "cout"):
         admittance = complex_value(values, role)
         add(f"{role}_f", admittance.imag / OMEGA, f"{role} capacitance, mim at the corner")
@@ -792,7 +721,7 @@ def extract(setup):
     add("rg_ohm", rg, "drawn gate resistance of m1, inside the pair's admittances")
 
     keys = ["bias", "pair_current", "drain_noise", "gate_noise"] + [f"y_{r}{c}" for r in "gsd" for c in "gsd"]
-    values = run_deck(folder, "pair", pair_deck(setup, elements), keys)
+    values = spice.run(folder, "pair", pair_deck(setup, elements), "mdv", keys)
     gate_v, source_v, drain_v = values["bias"][:3]
     drain_a = values["pair_current"][0]
     y = {r: {c: complex_value(values, f"y_{r}{c}") for c in "gsd"} for r in "gsd"}
@@ -814,18 +743,19 @@ def extract(setup):
     add("pair_id_a", drain_a, "drain current of the pair")
     add("pair_vd_v", drain_v, "drain voltage of the pair")
 
-    gate_sweep = read_columns(os.path.join(folder, "pair_gate.txt"), 1)
-    coefficients = nonlinearity(gate_sweep[0], gate_sweep[1], gate_v)
+    gate_sweep = spice.read_columns(os.path.join(folder, "pair_gate.txt"), ["current"])
+    coefficients = nonlinearity(gate_sweep["scale"], gate_sweep["current"], gate_v)
     add("pair_a2_a_v2", coefficients[2], "second-order coefficient of the drain current in the gate swing")
     add("pair_a3_a_v3", coefficients[3], "third-order coefficient of the drain current in the gate swing")
-    drain_sweep = read_columns(os.path.join(folder, "pair_drain.txt"), 1)
-    add("pair_knee_v", knee(drain_sweep[0], drain_sweep[1], drain_v),
+    drain_sweep = spice.read_columns(os.path.join(folder, "pair_drain.txt"), ["current"])
+    add("pair_knee_v", knee(drain_sweep["scale"], drain_sweep["current"], drain_v),
         f"drain voltage at which the pair's current has fallen by {KNEE_SHARE:.0%}")
     log(f"pair: {drain_a * 1e3:.4g} mA, gm {abs(pair['gm']) * 1e3:.4g} mS, "
         f"cgs {pair['gs'].imag / OMEGA * 1e15:.4g} fF, gate {gate_v:.4g} V, source {source_v:.4g} V, "
         f"drain {drain_v:.4g} V")
 
-    values = run_deck(folder, "att", att_deck(setup), [f"{k}_{s}" for k in "yv" for s in ("off", "hi", "lo")])
+    values = spice.run(folder, "att", att_deck(setup), "mdv",
+                       [f"{k}_{s}" for k in "yv" for s in ("off", "hi", "lo")])
     for state in ("off", "hi", "lo"):
         admittance = complex_value(values, f"y_{state}")
         add(f"att_{state}_g_s", admittance.real, f"injector conductance at rfin, {state}")
@@ -835,8 +765,8 @@ def extract(setup):
         add(f"att_{state}_loss_db", 10 * math.log10((1 / (8 * R0)) / delivered),
             f"loss of the {state} step, tport available over rfin delivered")
 
-    values = run_deck(folder, "det", det_deck(setup, drain_v),
-                      ["y_off", "y_on", "tap", "z_low", "z_mid", "det_noise"])
+    values = spice.run(folder, "det", det_deck(setup, drain_v), "mdv",
+                       ["y_off", "y_on", "tap", "z_low", "z_mid", "det_noise"])
     for state in ("off", "on"):
         admittance = complex_value(values, f"y_{state}")
         add(f"det_{state}_g_s", admittance.real, f"detector conductance at the drain, {state}")
@@ -852,8 +782,9 @@ def extract(setup):
     add("det_c_f", cfilter, "capacitance of each filter node")
 
     stop = law_windows()[-1][2]
-    run_deck(folder, "law", law_deck(setup, drain_v), [])
-    levels = law_levels(read_columns(os.path.join(folder, "law_wave.txt"), 3))
+    spice.run(folder, "law", law_deck(setup, drain_v), "mdv")
+    wave = spice.read_columns(os.path.join(folder, "law_wave.txt"), ["difference", "replica", "gate"])
+    levels = law_levels(wave)
     zero, replica, _ = levels[0]
     points = [(amplitude, level - zero) for level, _, amplitude in levels[1:3]]
     v0, scale = fit_law(points)
@@ -870,7 +801,7 @@ def extract(setup):
         log(f"law: drain {drive * 1e3:.4g} mV, gate {amplitude * 1e3:.4g} mV, level {level * 1e3:.5g} mV")
     log(f"law: V0 {v0 * 1e3:.4g} mV, n Ut {scale * 1e3:.4g} mV, zero {zero * 1e6:.4g} uV, run of {stop * 1e9:.0f} ns")
 
-    values = run_deck(folder, "cmp", cmp_deck(setup, replica, rout, cfilter), ["cmp"])
+    values = spice.run(folder, "cmp", cmp_deck(setup, replica, rout, cfilter), "mdv", ["cmp"])
     cmp_delay, first, second = values["cmp"][:3]
     if not (first > 0.9 * setup["vdd"] and second < 0.1 * setup["vdd"]):
         raise BenchError(f"comparator decided {first:.3g} V and {second:.3g} V for +30 and -30 mV")
@@ -878,14 +809,15 @@ def extract(setup):
         raise BenchError(f"comparator delay of {cmp_delay:g} s")
     add("cmp_delay_s", cmp_delay, "strobe to cmp_q through the kit buffers")
 
-    values = run_deck(folder, "supply", supply_deck(setup), ["supply"])
+    values = spice.run(folder, "supply", supply_deck(setup), "mdv", ["supply"])
     normal, test, down, total = values["supply"][:4]
     log(f"supply: reference branch {(-total - normal) * 1e6:.4g} uA")
     add("idd_normal_a", normal, "vdd pin current in normal operation")
     add("idd_test_a", test, "vdd pin current in test mode, no tone")
     add("idd_pd_a", down, "vdd pin current with pd high and the reference off")
 
-    values = run_deck(folder, "isolation", sparam_deck(setup, "ikalna model, s21 with pd high", "{vdd}"), ["s21"])
+    deck = sparam_deck(setup, "ikalna model, s21 with pd high", "{vdd}")
+    values = spice.run(folder, "isolation", deck, "mdv", ["s21"])
     add("pd_s21_db", 20 * math.log10(abs(complex_value(values, "s21"))), "rfin to rfout with pd high")
 
     add("line_c_f", LINE_C, "tester line on vdet and vrep")
@@ -896,13 +828,14 @@ def extract(setup):
 def transistor_figures(setup):
     folder = setup["dir"]
     figures = {}
-    values = run_deck(folder, "s21", sparam_deck(setup, "ikalna model, transistor s21", "0"), ["s21"])
+    deck = sparam_deck(setup, "ikalna model, transistor s21", "0")
+    values = spice.run(folder, "s21", deck, "mdv", ["s21"])
     figures["s21_db"] = 20 * math.log10(abs(complex_value(values, "s21")))
-    values = run_deck(folder, "noise", noise_deck(setup), ["input_noise"])
+    values = spice.run(folder, "noise", noise_deck(setup), "mdv", ["input_noise"])
     density = values["input_noise"][0]
     figures["nf_db"] = 10 * math.log10(1 + density ** 2 / (4 * BOLTZMANN * 290.0 * R0))
     # the source's emf is 1 V, so its incident wave is 0.5 V
-    values = run_deck(folder, "steps", step_deck(setup), ["step_hi", "step_lo"])
+    values = spice.run(folder, "steps", step_deck(setup), "mdv", ["step_hi", "step_lo"])
     for name in ("hi", "lo"):
         figures[f"step_{name}_db"] = 20 * math.log10(abs(complex_value(values, f"step_{name}")) / 0.5)
     return figures
@@ -956,7 +889,7 @@ def main():
         write_params(os.path.join(setup["dir"], PARAMS), params, header)
         modelled = run_model(setup["dir"])
         transistor = transistor_figures(setup)
-    except (BenchError, OSError, ValueError, ArithmeticError) as error:
+    except (BenchError, spice.SpiceError, OSError, ValueError, ArithmeticError) as error:
         log(str(error))
         return 1
     figures = [

@@ -3,9 +3,9 @@
 tone power at rfin, and the highest input that keeps it within the limit."""
 import math
 import os
-import re
-import subprocess
 import sys
+
+import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TONE = 2.44e9
@@ -19,7 +19,6 @@ TIME_STEP = "10p"
 # pair ports as ikalna_lna connects them, named as ngspice flattens them under xdut
 PORT_NODES = {"d2": "xdut.drain", "g1": "xdut.xlna.gate1", "s1": "xdut.xlna.s1",
               "g2": "xdut.xlna.gate2", "vss": "0"}
-ERROR_LINE = re.compile(r"^(error|fatal)|singular matrix|timestep too small|unable to open", re.I)
 
 
 class BenchError(Exception):
@@ -52,8 +51,23 @@ def node_name(net):
     return PORT_NODES.get(net, f"xdut.xlna.xpair.{net}")
 
 
-def worst_across(devices, columns, rows):
-    """Largest |v(a) - v(b)| over the rows, any two terminals of any device, with the pair that gives it."""
+def wave_names(nodes):
+    return [f"v({node})" for node in nodes]
+
+
+def level_window(columns, nodes, index):
+    """Each node's samples over the last READ_NS of the window of level index."""
+    end = (index + 1) * WINDOW_NS * 1e-9
+    picked = [k for k, time in enumerate(columns["scale"]) if end - READ_NS * 1e-9 <= time <= end]
+    if not picked:
+        raise BenchError(f"no samples in the window at {LEVELS_DBM[index]} dBm")
+    window = {node: [columns[name][k] for k in picked] for node, name in zip(nodes, wave_names(nodes))}
+    window["0"] = [0.0] * len(picked)
+    return window
+
+
+def worst_across(devices, window):
+    """Largest |v(a) - v(b)| in the window, any two terminals of any device, with the pair that gives it."""
     worst = (-1.0, None)
     for name, nets in devices:
         for first in range(4):
@@ -61,17 +75,13 @@ def worst_across(devices, columns, rows):
                 a, b = node_name(nets[first]), node_name(nets[second])
                 if a == b:
                     continue
-                for row in rows:
-                    value = abs(voltage(columns, row, a) - voltage(columns, row, b))
+                for value_a, value_b in zip(window[a], window[b]):
+                    value = abs(value_a - value_b)
                     if value > worst[0]:
                         worst = (value, f"{name} {nets[first]} to {nets[second]}")
     if worst[1] is None:
         raise BenchError("no terminal pair to compare")
     return worst
-
-
-def voltage(columns, row, node):
-    return 0.0 if node == "0" else row[columns[node]]
 
 
 def highest_safe(levels, worst):
@@ -95,7 +105,7 @@ def deck(header, netlist, nodes):
     includes = [header, netlist] + [os.path.join(ROOT, "cells", name) for name in
                                     ("ikalna_ind.spice", "ikalna_lna.spice", "ikalna.spice")]
     includes.append(os.path.join(ROOT, "benches", "reference.spice"))
-    saved = " ".join(f"v({node})" for node in nodes)
+    saved = " ".join(wave_names(nodes))
     return "\n".join(["ikalna pair stress against input power"] + [f".include {path}" for path in includes]) + f"""
 .options reltol=1e-4
 vsup vdd 0 {{vdd}}
@@ -129,24 +139,6 @@ wrdata stress_wave.txt {saved}
 """
 
 
-def read_wave(path, nodes):
-    with open(path) as handle:
-        head = handle.readline().split()
-        expected = ["time"] + [f"v({node})" for node in nodes]
-        if head != expected:
-            raise BenchError(f"{path}: columns {head[:4]}... do not match the saved nodes")
-        columns = {node: index + 1 for index, node in enumerate(nodes)}
-        rows = []
-        for number, line in enumerate(handle, 2):
-            try:
-                rows.append([float(field) for field in line.split()])
-            except ValueError:
-                raise BenchError(f"{path}:{number}: unparsed line")
-    if not rows:
-        raise BenchError(f"{path}: no data")
-    return columns, rows
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -156,29 +148,16 @@ def main():
         with open(netlist) as handle:
             devices = pair_devices(handle.read())
         nodes = sorted({node_name(net) for _, nets in devices for net in nets} - {"0"})
-        path = os.path.join(folder, "stress.sp")
-        with open(path, "w") as handle:
-            handle.write(deck(header, netlist, nodes))
-        with open(os.path.join(folder, "stress.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        with open(os.path.join(folder, "stress.log")) as log:
-            errors = [line for line in log.read().splitlines() if ERROR_LINE.search(line)]
-        if status or errors:
-            raise BenchError(f"ngspice failed (status {status}): {'; '.join(errors[:3])}")
-        columns, rows = read_wave(os.path.join(folder, "stress_wave.txt"), nodes)
+        spice.run(folder, "stress", deck(header, netlist, nodes), "stv")
+        columns = spice.read_columns(os.path.join(folder, "stress_wave.txt"), wave_names(nodes), header=True)
         worst = []
         for index, level in enumerate(LEVELS_DBM):
-            end = (index + 1) * WINDOW_NS * 1e-9
-            window = [row for row in rows if end - READ_NS * 1e-9 <= row[0] <= end]
-            if not window:
-                raise BenchError(f"no samples in the window at {level} dBm")
-            value, where = worst_across(devices, columns, window)
+            value, where = worst_across(devices, level_window(columns, nodes, index))
             worst.append(value)
             print(f"# {level:+.0f} dBm: {value:.3f} V across {where}")
             print(f"stress_{'m' if level < 0 else 'p'}{abs(level):.0f}dbm_v = {value:.4f}")
         print(f"max_input_dbm = {highest_safe(LEVELS_DBM, worst):.2f}")
-    except (BenchError, OSError) as error:
+    except (BenchError, spice.SpiceError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     return 0

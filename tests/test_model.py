@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "meas"))
 import model  # noqa: E402
+import spice  # noqa: E402
 
 W = model.OMEGA
 TT_PARAMS = os.path.join(HERE, "cases", "ikalna_model_tt.params")
@@ -143,39 +144,42 @@ def test_knee_in_either_sweep_order():
 
 # reading ngspice output
 
-def test_value_lines():
-    values = model.parse_values(["noise", "mdv s21 -5.84 3.29", "mdv bias 0.87 0.0056 1.74"])
-    assert values["s21"] == [-5.84, 3.29]
-    assert values["bias"][2] == 1.74
-    for lines in (["mdv s21 -5.84 abc"], ["mdv s21"], ["mdv s21 1", "mdv s21 2"], ["mdv s21 nan"]):
-        with pytest.raises(model.BenchError):
-            model.parse_values(lines)
-
-
-def test_missing_value_fails(tmp_path, monkeypatch):
-    class Done:
-        returncode = 0
+@pytest.fixture
+def ngspice_prints(monkeypatch):
+    """Stands in for ngspice: a run of NAME.sp prints printed[NAME]."""
+    printed = {}
 
     def fake_run(command, cwd, stdout, stderr):
-        stdout.write("mdv other 1\n")
-        return Done()
+        stdout.write(printed[os.path.splitext(os.path.basename(command[-1]))[0]])
+        return subprocess.CompletedProcess(command, 0)
 
-    monkeypatch.setattr(model.subprocess, "run", fake_run)
-    with pytest.raises(model.BenchError):
-        model.run_deck(str(tmp_path), "deck", "title\n.end\n", ["wanted"])
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    return printed
 
 
-def test_error_line_fails(tmp_path, monkeypatch):
-    class Done:
-        returncode = 0
+def test_missing_value_fails(tmp_path, ngspice_prints):
+    ngspice_prints["deck"] = "mdv other 1\n"
+    with pytest.raises(spice.SpiceError, match="no value for wanted"):
+        spice.run(str(tmp_path), "deck", "title\n" + model.control("op"), "mdv", ["wanted"])
 
-    def fake_run(command, cwd, stdout, stderr):
-        stdout.write("Error: no such vector v(x)\nmdv wanted 1\n")
-        return Done()
 
-    monkeypatch.setattr(model.subprocess, "run", fake_run)
-    with pytest.raises(model.BenchError):
-        model.run_deck(str(tmp_path), "deck", "title\n.end\n", ["wanted"])
+def test_error_line_fails(tmp_path, ngspice_prints):
+    ngspice_prints["deck"] = "Error: no such vector v(x)\nmdv wanted 1\n"
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(str(tmp_path), "deck", "title\n" + model.control("op"), "mdv", ["wanted"])
+
+
+def test_transistor_figures_known_answer(tmp_path, ngspice_prints):
+    # an input noise of sqrt(4 k T0 R0) doubles the source's own, so 3.01 dB; 0.5 V is a 0 dB step
+    ngspice_prints["s21"] = "mdv s21 3 4\n"
+    ngspice_prints["noise"] = f"mdv input_noise {math.sqrt(4 * model.BOLTZMANN * 290.0 * 50.0):.10e}\n"
+    ngspice_prints["steps"] = "mdv step_hi 0 0.5\nmdv step_lo 0.05 0\n"
+    setup = {"dir": str(tmp_path), "header": "header.spice", "netlist": "netlist.spice"}
+    figures = model.transistor_figures(setup)
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(5), abs=1e-9)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert figures["step_hi_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_lo_db"] == pytest.approx(-20.0, abs=1e-9)
 
 
 def test_model_output():
@@ -189,18 +193,6 @@ def test_model_output():
         model.model_figures(text.replace("det_mv = 2.5", ""))
     with pytest.raises(model.BenchError):
         model.model_figures(text.replace("det_mv = 2.5", "det_mv = 2.5.1"))
-
-
-def test_columns(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("".join(f"{k}e-9 {k * 0.1} {k * 0.2}\n" for k in range(10)))
-    columns = model.read_columns(str(path), 2)
-    assert columns[2][3] == pytest.approx(0.6)
-    path.write_text("".join(f"{k}e-9 {k * 0.1}\n" for k in range(10)))
-    with pytest.raises(model.BenchError):
-        model.read_columns(str(path), 2)
-    with pytest.raises(model.BenchError):
-        model.read_columns(str(tmp_path / "none.txt"), 2)
 
 
 # the level above

@@ -84,3 +84,17 @@ def test_columns_read_and_checked(folder):
         handle.write("6e-9 6\n")
     with pytest.raises(spice.SpiceError, match="2 fields"):
         spice.read_columns(path, ["v(a)", "v(b)"], header=True)
+
+
+def test_columns_without_names(folder):
+    path = os.path.join(folder, "sweep.txt")
+    with open(path, "w") as handle:
+        handle.write("".join(f"{0.1 * k:.1f} {k}e-3\n" for k in range(6)))
+    columns = spice.read_columns(path, ["current"])
+    assert columns["current"][4] == pytest.approx(4e-3) and columns["scale"][5] == pytest.approx(0.5)
+    with open(path, "a") as handle:
+        handle.write("0.6 6e-3x\n")
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.read_columns(path, ["current"])
+    with pytest.raises(spice.SpiceError, match="no data file"):
+        spice.read_columns(os.path.join(folder, "none.txt"), ["current"])

@@ -33,33 +33,43 @@ def test_missing_port_fails():
         stress.pair_devices(PAIR.replace("d2 g1 s1 g2 vss", "d2 g1 s1 g2"))
 
 
-def columns_for(devices):
+def window_of(devices, samples):
+    """Columns that hold the samples at the end of the first level, every node left out at 0 V."""
     nodes = sorted({stress.node_name(net) for _, nets in devices for net in nets} - {"0"})
-    return {node: index + 1 for index, node in enumerate(nodes)}, nodes
-
-
-def row(columns, values):
-    line = [0.0] * (len(columns) + 1)
-    for node, value in values.items():
-        line[columns[node]] = value
-    return line
+    columns = {"scale": [(stress.WINDOW_NS - k) * 1e-9 for k in reversed(range(len(samples)))]}
+    for node, name in zip(nodes, stress.wave_names(nodes)):
+        columns[name] = [sample.get(node, 0.0) for sample in samples]
+    return columns, nodes
 
 
 def test_worst_is_the_largest_difference_in_either_sign():
     devices = stress.pair_devices(PAIR)
-    columns, _ = columns_for(devices)
     drain, mid, gate2 = "xdut.drain", "xdut.xlna.xpair.mid", "xdut.xlna.gate2"
-    rows = [row(columns, {drain: 2.5, mid: 0.6, gate2: 1.8}),
-            row(columns, {drain: 0.2, mid: 0.6, gate2: 1.8})]
-    value, where = stress.worst_across(devices, columns, rows)
-    assert value == pytest.approx(2.5)
-    assert where == "X1 d2 to vss"
-    value, _ = stress.worst_across(devices, columns, list(reversed(rows)))
-    assert value == pytest.approx(2.5)
-    rows = [row(columns, {drain: 1.0, mid: 0.6, gate2: 3.1})]
-    value, where = stress.worst_across(devices, columns, rows)
+    samples = [{drain: 2.5, mid: 0.6, gate2: 1.8}, {drain: 0.2, mid: 0.6, gate2: 1.8}]
+    for order in (samples, samples[::-1]):
+        columns, nodes = window_of(devices, order)
+        value, where = stress.worst_across(devices, stress.level_window(columns, nodes, 0))
+        assert value == pytest.approx(2.5)
+        assert where == "X1 d2 to vss"
+    columns, nodes = window_of(devices, [{drain: 1.0, mid: 0.6, gate2: 3.1}])
+    value, where = stress.worst_across(devices, stress.level_window(columns, nodes, 0))
     assert value == pytest.approx(3.1)
     assert where == "X1 g2 to vss"
+
+
+def test_window_holds_the_end_of_its_level_only():
+    devices = stress.pair_devices(PAIR)
+    nodes = sorted({stress.node_name(net) for _, nets in devices for net in nets} - {"0"})
+    # one sample a nanosecond through the first two levels, the drain reading its own time in ns
+    columns = {"scale": [k * 1e-9 for k in range(81)]}
+    for node, name in zip(nodes, stress.wave_names(nodes)):
+        columns[name] = [float(k) if node == "xdut.drain" else 0.0 for k in range(81)]
+    end = int(stress.WINDOW_NS)
+    first = stress.level_window(columns, nodes, 0)
+    assert first["xdut.drain"] == [float(k) for k in range(end - int(stress.READ_NS), end + 1)]
+    assert first["0"] == [0.0] * len(first["xdut.drain"])
+    with pytest.raises(stress.BenchError, match="no samples"):
+        stress.level_window(columns, nodes, 2)
 
 
 def test_highest_safe_interpolates():
@@ -71,13 +81,3 @@ def test_highest_safe_needs_the_limit_inside():
         stress.highest_safe([-10.0, 0.0], [2.0, 2.5])
     with pytest.raises(stress.BenchError):
         stress.highest_safe([-10.0, 0.0], [1.0, 1.5])
-
-
-def test_garbled_wave_fails(tmp_path):
-    path = tmp_path / "stress_wave.txt"
-    path.write_text("time v(a)\n0 1.0\n1e-9 x\n")
-    with pytest.raises(stress.BenchError):
-        stress.read_wave(str(path), ["a"])
-    path.write_text("time v(b)\n0 1.0\n")
-    with pytest.raises(stress.BenchError):
-        stress.read_wave(str(path), ["a"])
