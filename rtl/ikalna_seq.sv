@@ -72,6 +72,12 @@ module ikalna_seq (
   assign start_rise = start_sync[1] & ~start_sync[2];
   assign power_down = pd_sync[1];
 
+  logic running, start_taken, abort;
+
+  assign running = state == SETTLE_HIGH || state == STROBE_HIGH || state == SETTLE_LOW || state == STROBE_LOW;
+  assign start_taken = (state == IDLE || state == DONE) && start_rise;
+  assign abort = power_down && (start_taken || running);
+
   // next state
   always_comb begin
     state_next = state;
@@ -109,31 +115,17 @@ module ikalna_seq (
       default: ;
     endcase
 
-    // a start under power-down ends at once with 00, so a powered-down part never shows the last pass
-    if ((state == IDLE || state == DONE) && start_rise) begin
-      if (power_down) begin
-        state_next = DONE;
-        result_next = 2'b00;
-        done_next = 1'b1;
-      end else begin
-        state_next = SETTLE_HIGH;
-        count_next = 6'(SettleHighCycles - 1);
-        result_next = 2'b00;
-        done_next = 1'b0;
-      end
+    // power-down aborts a start or a run and leaves the hold state
+    if (abort || (power_down && state == HOLD)) state_next = DONE;
+    else if (start_taken) begin
+      state_next = SETTLE_HIGH;
+      count_next = 6'(SettleHighCycles - 1);
     end
 
-    // power-down aborts a run and leaves the hold state
-    if (power_down) begin
-      case (state)
-        SETTLE_HIGH, STROBE_HIGH, SETTLE_LOW, STROBE_LOW: begin
-          state_next = DONE;
-          result_next = 2'b00;
-          done_next = 1'b1;
-        end
-        HOLD: state_next = DONE;
-        default: ;
-      endcase
+    // an aborted start ends in done with 00 too, so a powered-down part never shows the last pass
+    if (start_taken || abort) begin
+      result_next = 2'b00;
+      done_next = abort;
     end
   end
 
