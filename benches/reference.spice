@@ -1,8 +1,7 @@
-* bench reference: 100 uA from a pmos mirror on vdd, as the chip's own reference delivers it, and
-* gated off while pd is high. The diode branch is the tester's, so it runs from a copy of vdd and
-* its current stays out of the supply figures.
+* bench reference from a pmos mirror
 
 .subckt bench_iref vdd iref pd
+* the diode is the tester's and runs from a copy of vdd to keep its current out of the supply figures
 esup sup 0 vdd 0 1
 bset pgate 0 i = 100u * max(0, min(1, 1 - v(pd) / v(vdd)))
 xdiode pgate pgate sup sup sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

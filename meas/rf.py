@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Figures from the S-parameter and noise data that the benches write.
-
-    rf.py sparam [WIDE BAND DRAIN]   k_min, delta_max from WIDE; s21_db, s11_db, s22_db from BAND;
-                                  rd_ohm from DRAIN
-    rf.py noise [FILE]         nf_db
-
-Files default to sparam_wide.txt, sparam_band.txt, sparam_drain.txt and noise.txt in $SIGNOFF_DIR.
-They are ngspice wrdata output with wr_singlescale and wr_vecnames set.
-"""
 import math
 import os
 import sys
@@ -18,6 +9,9 @@ STABILITY = (0.1e9, 10e9)
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
+USAGE = """usage: rf.py sparam [WIDE BAND DRAIN]
+       rf.py noise [FILE]
+files default to sparam_wide.txt, sparam_band.txt, sparam_drain.txt and noise.txt in $SIGNOFF_DIR"""
 
 
 class DataError(Exception):
@@ -132,7 +126,7 @@ def noise_figures(columns):
 
 def main(argv):
     if len(argv) < 2 or argv[1] not in ("sparam", "noise"):
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     kind = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")

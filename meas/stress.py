@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Largest voltage across any two terminals of the pair's devices against the
-tone power at rfin, and the highest input that keeps it within the limit."""
 import math
 import os
 import sys

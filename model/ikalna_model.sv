@@ -264,12 +264,9 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
 
   wire det_on = test_en & ~pd;
 
-  // small-signal network at frequency f
-  // the pair is the hybrid-pi of its measured terminal admittances: gm out of the source, alpha of
-  // it through the cascode, gmb, and six admittances. without the drain's feedback the gate and
-  // source equations give Zin = 1/(jw Ct) + Zs (1 + gm/(jw Ct)), or jw Ls + 1/(jw Ct) + wT Ls for an
-  // ideal Ls with Ct = Cgs + Cex; the feedback through Cgd and the source-drain admittance is kept,
-  // since it moves S21 by 1.7 dB at tt
+  // small-signal network
+  // the pair keeps its feedback through Cgd and the source-drain admittance, which moves S21 by
+  // 1.7 dB at tt
 
   typedef struct packed {
     complex_t gate;
@@ -287,8 +284,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
   task automatic network(input real f, input bit detector_on, input bit high_step, input bit low_step,
                          input real reference);
     w = 2.0 * PI * f;
-    // gm and gmb follow the square root of the reference, as in strong inversion; the parameters
-    // hold at iref_a only
+    // gm and gmb scale from iref_a with the root of the reference, as in strong inversion
     bias_scale = reference > 0.0 ? $sqrt(reference / iref_a) : 0.0;
 
     y_rfin = admittance(att_off_g_s, att_off_c_f, w);
@@ -326,7 +322,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     // rfout's current seen at the drain through Cout
     j_drain = cadd(j_drain, cmul(j_out, cdiv(z_out, cadd(z_out, z_cout))));
 
-    // drain node: v_drain = k_gate v_gate + k_source v_source + k_drain
+    // drain node in terms of the gate and source
     y_drain = cadd(cadd(cadd(y_db, y_gd), cadd(y_sd, cinv(z_ld))), cadd(y_det, cinv(cadd(z_cout, z_out))));
     k_gate = cdiv(csub(y_gd, cmul(alpha, gm)), y_drain);
     k_source = cdiv(cadd(cmul(alpha, cadd(gm, gmb)), y_sd), y_drain);
@@ -359,7 +355,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     return cabs(v.out) * cabs(v.out);
   endfunction
 
-  // noise figure with the source at 290 K; the load is noiseless, as in the noise bench
+  // noise figure with a noiseless load, as in the noise bench
   function automatic real noise_figure();
     real kelvin, source, added;
     complex_t zero, gate_port;
@@ -401,10 +397,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
   endfunction
 
   // nonlinearity
-  // the drain current is a1 v + a2 v^2 + a3 v^3 in the gate-source swing v, inside the loop that
-  // Ls closes; with beta the swing fed back per ampere and T = gm beta, the closed loop has
-  // b1 = a1/(1+T) and b3 = (a3 (1+T) - 2 a2^2 beta)/(1+T)^5 in the swing x without the loop. the
-  // loop is taken at the tone frequency for the second-order products too
+  // the loop that Ls closes is taken at the tone frequency for the second-order products too
 
   complex_t loop_gain, feedback, swing_per_wave, b1, b3;
   real drain_per_wave, out_per_wave, headroom;
@@ -417,7 +410,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     swing_per_wave = csub(signal.gate, signal.source);
     drain_per_wave = cabs(signal.drain);
     out_per_wave = cabs(signal.out);
-    // the swing per ampere of drain current with the loop closed is -beta/(1+T)
+    // closed-loop swing per ampere of drain current
     feedback = csub(internal.gate, internal.source);
     feedback = cdiv(cscale(feedback, -1.0), cadd(cx(1.0), cmul(feedback, gm)));
     loop_gain = cmul(gm, feedback);
@@ -440,12 +433,12 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     real open_swing, compression, gain, drain, limited, ratio;
     open_swing = wave * cabs(swing_per_wave);
 
-    // describing function of the cubic; past its peak output, the peak is held
+    // describing function of the cubic, held at its peak output beyond it
     compression = 0.75 * re(cdiv(b3, b1)) * open_swing * open_swing;
     gain = 1.0 + compression;
     if (compression < -1.0 / 3.0) gain = 2.0 / 3.0 / $sqrt(-3.0 * compression);
 
-    // the drain swing clips at the knee, a symmetric limiter's describing function
+    // knee as a symmetric limiter
     drain = wave * drain_per_wave * gain;
     limited = drain;
     if (drain > headroom) begin
@@ -455,8 +448,7 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     return drain > 0.0 ? wave * out_per_wave * gain * limited / drain : 0.0;
   endfunction
 
-  // detector law: vrep - vdet against the gate amplitude of the detector, cut at the level that
-  // the loads allow, since the weak-inversion law grows without bound
+  // detector law, cut at the ceiling because the weak-inversion law grows without bound
   function automatic real detector_level(real drain_amplitude);
     real ut, level;
     ut = BOLTZMANN * (temp_c + 273.15) / CHARGE;
@@ -470,9 +462,8 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
   real network_freq = -1.0, network_iref = -1.0;
   logic [2:0] network_state = 3'bxxx;
 
-  // a step's loss is defined into 50 ohm with the 50 ohm termination beside it, so the injector's
-  // short-circuit current is the delivered wave times 2/R0 + y_rfin, its own admittance in that
-  // state; an injected tone and a tone at rfin are taken in phase
+  // the step losses are defined into 50 ohm beside the termination, so the injected wave is
+  // scaled by |1 + y_rfin R0/2|. an injected tone and a tone at rfin are taken in phase
   real inject_hi, inject_lo;
   bit warned = 1'b0;
 
@@ -539,8 +530,6 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
   end
 
   // detector filters and tester pins
-  // each filter node settles through det_r_ohm onto det_c_f; while pins_on is high the node and
-  // the tester's line are one node, which settles more slowly and a little lower
 
   function automatic real approach(real level, real target, real seconds, real tau);
     if (!finite(target)) return target;
