@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Top-view plots of the drawn cells for the documentation.
-
-Reads build/gds/CELL.gds for each cell named on the command line (by default
-every script in layout/) and writes doc/img/CELL_layout.png with the main
-layers, a legend, a scale bar and the cell name. Needs the klayout module.
-"""
 import argparse
 import glob
 import os
@@ -23,6 +17,7 @@ LAYERS = [
     ("met2", [(69, 20)], "#ff7f0e", 5),
     ("met3", [(70, 20)], "#17becf", 9),
     ("met4", [(71, 20)], "#8c564b", 13),
+    ("met5", [(72, 20)], "#7f7f7f", 12),
     ("MIM", [(89, 44)], "#e377c2", 12),
     ("hi-res poly", [(86, 20)], "#bcbd22", 1),
 ]
@@ -81,16 +76,18 @@ def text(layout, cell, string, x, y):
     cell.shapes(layout.layer(*LETTERING)).insert(label)
 
 
-def plot(gds, cell_name, png):
+def plot(gds, cell_name, png, layers=LAYERS, outline=None):
     layout = db.Layout()
     layout.read(gds)
     top = layout.cell(cell_name)
     if top is None:
         sys.exit(f"plot_layout: {gds} holds no cell named {cell_name}")
     present = [
-        entry for entry in LAYERS
+        entry for entry in layers
         if any(not top.begin_shapes_rec(layout.layer(*pair)).at_end() for pair in entry[1])
     ]
+    if not present:
+        sys.exit(f"plot_layout: {cell_name} in {gds} has none of the plotted layers")
 
     # the view draws every text in one bitmap font, so the cell's own labels are removed
     for cell in layout.each_cell():
@@ -146,6 +143,8 @@ def plot(gds, cell_name, png):
     index = view.show_layout(layout, False)
     view.clear_layers()
     looks = [(pair, colour, stipple) for _name, pairs, colour, stipple in present for pair in pairs]
+    if outline:
+        looks.append((outline, "#000000", 1))
     looks.append((ANNOTATION, "#000000", 0))
     # the text origin marker takes the frame colour, so it is hidden in white
     looks.append((LETTERING, "#ffffff", 1))
@@ -164,7 +163,7 @@ def plot(gds, cell_name, png):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Top-view plots of the drawn cells for the documentation.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every layout/*.tcl)")
     parser.add_argument("--gds", default="build/gds", help="folder of the cell GDS files")
     parser.add_argument("--out", default="doc/img", help="folder for the PNG files")
