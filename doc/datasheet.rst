@@ -52,7 +52,7 @@ Pins
      - power-down, high is off; overrides test_en and aborts a running test
    * - test_en, att_hi, att_lo, strobe, pins_on
      - in
-     - test controls from ikalna_seq, each through a kit buffer or and2b gate inside
+     - test controls from ikalna_seq, each through a kit buffer or gate inside
    * - cmp_q
      - out
      - latched comparator decision, high when vrep - vdet exceeds vthp - vthn
@@ -230,8 +230,15 @@ Set-up
 The tester drives tport with -15 dBm available from 50 ohm at 2.44 GHz, terminates rfin in
 50 ohm and loads rfout with 50 ohm. The injector's steps put -30 dBm (15 dB step) and -40 dBm
 (25 dB step) at the LNA input. The loss of a step is the power available at tport over the power
-delivered into the 50 ohm termination at rfin. The threshold pair is placed with vthp at the
-replica's zero-input level and vthn 60 mV below it:
+delivered into the 50 ohm termination at rfin.
+
+att_hi and att_lo reach the injector through kit and3b gates, so a step is applied only while
+test_en is high and pd is low. A step raised with test_en low leaves at least 62.5 dB between
+tport and rfin at every corner (rows isolation_hi_gated and isolation_lo_gated,
+``signoff sim signoff/ikalna.toml att`` at the five corners).
+
+The threshold pair is placed with vthp at the replica's zero-input level and vthn 60 mV below
+it:
 
    vthp = 1.1165 vdd - 0.3559 V - 0.742 mV/K x (T - 27 C), vthn = vthp - 60 mV
 

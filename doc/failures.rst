@@ -91,6 +91,13 @@ Resistor heads without a temperature coefficient
    A shunt that was mostly switch read 23.8 dB at ff_hot. It is now an 80 um switch with 20 ohm of
    poly.
 
+Steps applied without test_en
+   The and2b cells on att_hi and att_lo took pd alone, so a step raised while test_en was low
+   reached the injector. Through the whole top at tt, with tport from 50 ohm and rfin terminated,
+   att_hi gave 15.2 dB and att_lo 25.0 dB from tport to rfin. Both lines now pass and3b_1 cells
+   with pd on A_N and test_en on B, and the same runs give 68.2 dB at tt and 62.55 dB at worst
+   (ss_hot) in the att bench at the five corners.
+
 Detector
 --------
 
@@ -229,6 +236,17 @@ Nested includes in a deck
    signoff inlines a deck's ``.include`` files into the run deck, so an include inside an included
    file would be resolved from the run folder. Each deck includes the inductor model, the LNA
    level and the top level itself, and none of them includes another.
+
+Off-state figures at zero bias
+   In the off state the injector's switches sit at zero drain-source bias, and ngspice's BSIM4
+   takes the sense of each switch from the sign of a residue near 1e-259 V that the operating point
+   leaves. Every figure of the att bench that reads the off state therefore has two values (iso_db
+   is 72.32 or 76.61 dB at tt), and the rest of the deck decides which one a run gives. When the
+   whole top joined the bench, iso_db moved from 70.25 to 64.92 dB at ff_hot and from 78.99 to
+   77.89 dB at ff_cold, and cin_off_ff and rin_off_kohm moved at tt, ff_hot and ff_cold, with the
+   injector unchanged. A second circuit in the same deck was tried with ``.if``, but any ``.if``,
+   even ``.if (0 == 1)``, stopped ngspice 45 on undefined parameters in the kit's resistor and
+   capacitor models. The figures stand as the runs give them, more than 20 dB above their rows.
 
 Symbol pins out of step
    xschem exits with status 10 when a symbol's pins differ from the schematic's port pins. The

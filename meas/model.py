@@ -227,14 +227,14 @@ def att_deck(setup):
     for state, hi, lo in (("off", "lo", "lo"), ("hi", "hi", "lo"), ("lo", "lo", "hi")):
         copies += f"""
 * {state}: admittance at rfin with tport terminated
-xgh_y{state} lo {hi} 0 0 vdd vdd h_y{state} sky130_fd_sc_hd__and2b_1
-xgl_y{state} lo {lo} 0 0 vdd vdd l_y{state} sky130_fd_sc_hd__and2b_1
+xgh_y{state} lo hi {hi} 0 0 vdd vdd h_y{state} sky130_fd_sc_hd__and3b_1
+xgl_y{state} lo hi {lo} 0 0 vdd vdd l_y{state} sky130_fd_sc_hd__and3b_1
 rtp_y{state} tp_y{state} 0 50
 vrf_y{state} rf_y{state} 0 dc 0 ac 1
 xatt_y{state} vdd 0 tp_y{state} rf_y{state} h_y{state} l_y{state} ikalna_att
 * {state}: tport from 50 ohm, rfin with its termination and a 50 ohm lna
-xgh_l{state} lo {hi} 0 0 vdd vdd h_l{state} sky130_fd_sc_hd__and2b_1
-xgl_l{state} lo {lo} 0 0 vdd vdd l_l{state} sky130_fd_sc_hd__and2b_1
+xgh_l{state} lo hi {hi} 0 0 vdd vdd h_l{state} sky130_fd_sc_hd__and3b_1
+xgl_l{state} lo hi {lo} 0 0 vdd vdd l_l{state} sky130_fd_sc_hd__and3b_1
 vs_l{state} src_l{state} 0 dc 0 ac 1
 rs_l{state} src_l{state} tp_l{state} 50
 rterm_l{state} rf_l{state} 0 50

@@ -260,7 +260,8 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     ready = 1'b1;
   end
 
-  // control lines as the kit gates of the top form them: pd gates test_en and both steps
+  // control lines as the kit gates of the top form them: pd gates test_en, and a step passes only
+  // with test_en high and pd low
 
   wire det_on = test_en & ~pd;
 
@@ -482,8 +483,8 @@ module ikalna_model #(parameter string PARAMS = "ikalna_model.params") (
     bit known;
     lna_on = ~pd;
     detector_on = test_en & ~pd;
-    hi_on = att_hi & ~pd;
-    lo_on = att_lo & ~pd;
+    hi_on = att_hi & test_en & ~pd;
+    lo_on = att_lo & test_en & ~pd;
     // $isunknown misreads these block variables in Icarus 13, so an xor reduction tests them
     known = (^{lna_on, detector_on, hi_on, lo_on}) !== 1'bx;
     advance();

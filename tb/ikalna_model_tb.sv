@@ -90,8 +90,18 @@ module ikalna_model_tb;
     #1;
     $display("step_lo_db = %.6g", 20.0 * $log10(rfout / tport));
     att_lo = 1'b0;
-    tport = 0.0;
     test_en = 1'b0;
+
+    // steps held off while test_en is low
+    att_hi = 1'b1;
+    #1;
+    check(rfout == 0.0, "the 15 dB step injects while test_en is low");
+    att_hi = 1'b0;
+    att_lo = 1'b1;
+    #1;
+    check(rfout == 0.0, "the 25 dB step injects while test_en is low");
+    att_lo = 1'b0;
+    tport = 0.0;
 
     // detector at -19 dBm delivered into the rfout load, as the detector bench sets it
     rfin = wave_of(SMALL_DBM);
