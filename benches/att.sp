@@ -17,7 +17,8 @@ rlo lo_drive lo 500
 xatt vdd 0 tp rf hi lo ikalna_att
 .ends
 
-* whole top in normal operation with one step raised
+* whole top in normal operation with one step raised; the lna's own input stands beside rterm
+* in place of rlna
 .subckt gated tp rf vdd params: hi_level=0 lo_level=0
 vs src 0 dc 0 ac 1
 rs src tp 50
