@@ -64,16 +64,30 @@ unit:
 
 test: all unit logic
 
-# sign-off on every configuration; OPEN exits 0, FAIL and ERROR stop the run
+# sign-off on every configuration; OPEN exits 0, FAIL and ERROR stop the run. The drawn cells'
+# configurations are short and run beside the whole circuit's, each into its own log
 signoff: all
-	@set -e; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
-	@$(PYTHON) tools/bench_times.py $(CONFIGS)
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	$(PYTHON) tools/bench_times.py $(CONFIGS) || status=1; \
+	exit $$status
 
-check: test signoff
+# the unit tests take one core for about two minutes, so they run beside the sign-off
+check: all logic
+	@mkdir -p build/logs
+	@{ $(MAKE) --no-print-directory unit > build/logs/unit.log 2>&1; echo $$? > build/logs/unit.rc; } & \
+	status=0; $(MAKE) --no-print-directory signoff || status=$$?; wait; \
+	echo "== unit tests"; cat build/logs/unit.log; \
+	[ "$$(cat build/logs/unit.rc)" = 0 ] && [ $$status = 0 ]
 
 # sizing sweep around the chosen point, not in CI
 sweep:

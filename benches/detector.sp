@@ -4,6 +4,9 @@ ikalna detector level at the 11 db point
 .include ../cells/ikalna.spice
 .include reference.spice
 
+* klu solves the same equations about a fifth faster than the default solver
+.options klu
+
 * test mode with both steps off; the tone reaches rfin from 50 ohm
 vdd vdd 0 {vdd}
 xref vdd iref pd bench_iref

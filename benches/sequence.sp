@@ -4,10 +4,13 @@ ikalna whole circuit, test sequence under ikalna_seq
 .include ../cells/ikalna.spice
 .include reference.spice
 
+* klu solves the same equations about a fifth faster than the default solver
+.options klu
+
 .param tclk=20n
 .param tstart=101n
 .param thr=0.06
-.param vrep0={1.1165*vdd-0.3559}
+.param vrep0={1.1255*vdd-0.3846}
 
 vsup vdd 0 {vdd}
 xref vdd iref pd bench_iref
@@ -20,11 +23,11 @@ rload rfout 0 50
 
 * tester threshold: vthp at the zero-state vrep, vthn one threshold below it. d_cosim takes one
 * analysis per run, so the zero reading can't come first. The zero-state vrep that testgain read
-* on the extracted core at the five corners fits 1.1165 vdd - 0.3559 v - 0.742 mv/k (t - 27 c)
-* within 3.7 mv (3.7 mv low at tt, 2.4 mv high at ss_hot); the detector's current rises with
+* on the extracted core at the five corners fits 1.1255 vdd - 0.3846 v - 0.744 mv/k (t - 27 c)
+* within 3.3 mv (3.3 mv low at tt, 2.4 mv high at ss_hot); the detector's current rises with
 * temperature, so the fit needs the temperature term
-bthp vthp 0 v = {vrep0} - 0.742e-3 * (temper - 27)
-bthn vthn 0 v = {vrep0 - thr} - 0.742e-3 * (temper - 27)
+bthp vthp 0 v = {vrep0} - 0.744e-3 * (temper - 27)
+bthn vthn 0 v = {vrep0 - thr} - 0.744e-3 * (temper - 27)
 rdet vdet 0 10meg
 cdet vdet 0 20p
 rrep vrep 0 10meg

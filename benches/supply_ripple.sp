@@ -4,6 +4,9 @@ ikalna supply ripple at zero input, test mode with the pins on
 .include ../cells/ikalna.spice
 .include reference.spice
 
+* klu solves the same equations about a fifth faster than the default solver
+.options klu
+
 * supply with 30 mv peak of 50 mhz ripple, switched off for the reference run
 vsup vdd_src 0 {vdd}
 vripple vdd_src vdd_ripple sin(0 30m 50meg)
@@ -46,13 +49,11 @@ meas tran filters_ripple avg filters from=11u to=12u
 meas tran vdd_pp pp v(vdd) from=11u to=12u
 meas tran v_iref avg v(iref) from=11u to=12u
 
-alter @vripple[sin] = [ 0 0 50e6 ]
-tran 200p 12u 0 200p
-let pins = v(vrep) - v(vdet)
-let filters = v(xdut.frep) - v(xdut.fdet)
-meas tran pins_clean avg pins from=11u to=12u
-meas tran filters_clean avg filters from=11u to=12u
 
+* without the ripple the circuit rests at its operating point, from which the ripple run starts
+op
+let pins_clean = v(vrep) - v(vdet)
+let filters_clean = v(xdut.frep) - v(xdut.fdet)
 * the ripple run's figures stay in its own plot, tran1
 let ripple_shift_mv = (tran1.pins_ripple - pins_clean) * 1000
 let filter_shift_mv = (tran1.filters_ripple - filters_clean) * 1000

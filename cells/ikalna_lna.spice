@@ -1,5 +1,4 @@
 * lna: pair, bias, off-core inductors and mim
-.include ikalna_ind.spice
 
 .subckt ikalna_lna vdd vss rfin rfout drain iref pd
 xpair drain gate1 s1 gate2 vss ikalna_pair

@@ -3,9 +3,6 @@ power delivered into the 50 ohm rfout load, and its inversion."""
 import math
 import os
 
-HIGH_STEP_MAX_MV = 300.0
-HIGH, LOW = 0, 1
-
 
 class LawError(Exception):
     pass
@@ -58,6 +55,18 @@ class Law:
                 return low + share * (high - low)
         return self.power_dbm[-1]
 
+    def level(self, power):
+        """Level in mV at a power in dBm, along the end segments beyond the table, for a first
+        guess."""
+        if not math.isfinite(power):
+            raise LawError("power is not a number")
+        index = 0
+        while index < len(self.power_dbm) - 2 and power > self.power_dbm[index + 1]:
+            index += 1
+        low, high = math.log10(self.level_mv[index]), math.log10(self.level_mv[index + 1])
+        share = (power - self.power_dbm[index]) / (self.power_dbm[index + 1] - self.power_dbm[index])
+        return 10 ** (low + share * (high - low))
+
 
 def write_law(path, law):
     with open(path, "w") as handle:
@@ -83,11 +92,3 @@ def read_law(path):
         except ValueError:
             raise LawError(f"{path}:{number}: not a number in {' '.join(fields)}")
     return Law(power, level)
-
-
-def pick_step(level_hi_mv, level_lo_mv):
-    """The high step unless its level exceeds 300 mV; there is no lower floor."""
-    for level in (level_hi_mv, level_lo_mv):
-        if not math.isfinite(level):
-            raise LawError("step level is not a number")
-    return HIGH if level_hi_mv <= HIGH_STEP_MAX_MV else LOW

@@ -1,44 +1,44 @@
 #!/usr/bin/env python3
-import bisect
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from law import HIGH, Law, LawError, pick_step, write_law  # noqa: E402
+from law import Law, LawError, write_law  # noqa: E402
+from spice import SpiceError, read_columns, run  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TONE = 2.44e9
 PERIOD = 1 / F_TONE
 R0 = 50.0
 TPORT_DBM = -15.0
+LINE_R = 10e6
+LINE_C = 20e-12
 
-# law run: a zero window, then one window per level, rising
-# the law starts at -32 dbm: below 5 mV the onset of the tone leaves up to 2 mV of slow settling at
-# ss_hot, more than the level itself, and no reading falls there
-LAW_TARGETS_DBM = [-32.0 + 3 * n for n in range(10)]
-LAW_ZERO_NS = 200.0
-LAW_LEVEL_NS = 300.0
-LAW_SPACING_NS = 60.0
+# the law spans every level that the high step can give, from a part of 8 dB (-22 dBm into the
+# load) to the highest gain of the corners (18.1 dB at ff_cold, -11.9 dBm)
+LAW_DBM = [-23.0, -20.0, -17.0, -14.0, -11.0]
 
-# hold run: sequence, then zero, low and high steps held in that order
-HOLD_START_NS = 101.0
-HOLD_ENTRY_NS = 1600.0
-HOLD_STATES = [("zero", 2, 700.0), ("lo", 1, 1000.0), ("hi", 0, 1200.0)]
-HOLD_SPACING_NS = 250.0
-HOLD_SETTLE_NS = 150.0
+# first guess of a level, before any law point is known: about 85 mV at -19 dBm, square law
+GUESS_MV = 85.0
+GUESS_DBM = -19.0
 
-WINDOW = 100 * PERIOD
-SETTLED_V = 20e-6
-SETTLED_SHARE = 2e-3
+# each held level is a short run from a preset tester line. The detector gate's mean dips when
+# the tone starts and recovers through its bias resistor in about 15 ns, so the slope of the line
+# is read only after FAST_NS. What is left of that recovery then biases a level by about 0.4%,
+# alike in the law and the held states.
+FAST_NS = 80.0
+SLOPE_NS = 20.0
+MEAN_PERIODS = 10
 TIME_STEP = "20p"
-# at the default reltol of 1e-3 the detector gate takes a false dc shift of
-# about 0.2 mV under the tone, which adds about 2 mV to every level; 1e-4
-# halves it, and 1e-5 gains nothing more at 2.5 times the run time
-SPICE_OPTIONS = "reltol=1e-4"
+# a level counts as settled when the one-pole remainder is below 0.5 mV or 0.2% of it
+SETTLED_MV = 0.5
+SETTLED_SHARE = 2e-3
+MOST_RUNS = 4
+
+# at the default reltol of 1e-3 the detector gate takes a false dc shift of about 0.2 mV under
+# the tone; klu solves the same equations about a fifth faster than the default solver
+SPICE_OPTIONS = "reltol=1e-4 klu"
 
 
 class BenchError(Exception):
@@ -55,62 +55,68 @@ def dbm(watts):
     return 10 * math.log10(watts * 1e3)
 
 
+def amplitude(available_dbm):
+    return math.sqrt(8 * R0 * 10 ** (available_dbm / 10) * 1e-3)
+
+
 # decks
 
-def preamble(title, setup):
+def preamble(title, setup, options=SPICE_OPTIONS):
     includes = [setup["header"], setup["netlist"]] + [
         os.path.join(ROOT, "cells", name) for name in ("ikalna_ind.spice", "ikalna_lna.spice", "ikalna.spice")] + [
         os.path.join(ROOT, "benches", "reference.spice")]
     lines = [title] + [f".include {path}" for path in includes]
-    return "\n".join(lines + [f".options {SPICE_OPTIONS}"]) + "\n"
+    return "\n".join(lines + [f".options {options}"]) + "\n"
 
 
-TESTER_PINS = """vthp vthp 0 {vdd-0.22}
-vthn vthn 0 {vdd-0.28}
-rdet vdet 0 10meg
-cdet vdet 0 20p
-rrep vrep 0 10meg
-crep vrep 0 20p
-"""
+def tester_line(pin, node):
+    return f"r{pin} {node} 0 {LINE_R:g}\nc{pin} {node} 0 {LINE_C:g}\n"
 
 
 def small_signal_deck(setup):
-    """Normal-mode S21, and the delivered power at rfin with each step on."""
-    copies = []
+    copies = ""
     for name, hi, lo in (("h", "on", "off"), ("l", "off", "on")):
-        copies.append(f"""
+        copies += f"""
+* {name} step on: tport from 50 ohm, rfin terminated, rfout loaded
 vtp_{name} tp_{name} 0 dc 0 ac 1
 rtp_{name} tp_{name} tport_{name} 50
 vin_{name} rfin_{name} term_{name} 0
 rin_{name} term_{name} 0 50
-vout_{name} rfout_{name} load_{name} 0
-rout_{name} load_{name} 0 50
+rout_{name} rfout_{name} 0 50
 xref_{name} vdd iref_{name} off bench_iref
-rdet_{name} vdet_{name} 0 10meg
-cdet_{name} vdet_{name} 0 20p
-rrep_{name} vrep_{name} 0 10meg
-crep_{name} vrep_{name} 0 20p
-cq_{name} cmp_q_{name} 0 5f
+{tester_line(f"det_{name}", f"vdet_{name}")}{tester_line(f"rep_{name}", f"vrep_{name}")}cq_{name} cmp_q_{name} 0 5f
 x{name} vdd 0 rfin_{name} rfout_{name} tport_{name} iref_{name} off on {hi} {lo} off on cmp_q_{name} vthp vthn
 + vdet_{name} vrep_{name} ikalna
-""")
-    return preamble("ikalna testgain, s21 and step loss", setup) + TESTER_PINS + f"""
+"""
+    # the zero state, held with the pins on and off, and a test current into the vdet line
+    for name, pins in (("z", "on"), ("o", "off")):
+        copies += f"""
+* zero state, pins {pins}
+rtp_{name} tport_{name} 0 50
+rin_{name} rfin_{name} 0 50
+rout_{name} rfout_{name} 0 50
+xref_{name} vdd iref_{name} off bench_iref
+{tester_line(f"det_{name}", f"vdet_{name}")}{tester_line(f"rep_{name}", f"vrep_{name}")}cq_{name} cmp_q_{name} 0 5f
+x{name} vdd 0 rfin_{name} rfout_{name} tport_{name} iref_{name} off on off off off {pins} cmp_q_{name} vthp vthn
++ vdet_{name} vrep_{name} ikalna
+"""
+    return preamble("ikalna testgain, s21, step losses and the held zero state", setup) + f"""
 vsup vdd 0 {{vdd}}
 von on 0 {{vdd}}
 voff off 0 0
+vthp vthp 0 {{vdd-0.22}}
+vthn vthn 0 {{vdd-0.28}}
 
 * normal mode, ports at rfin and rfout
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xref vdd iref off bench_iref
 rtp tport 0 50
-rdetn vdetn 0 10meg
-cdetn vdetn 0 20p
-rrepn vrepn 0 10meg
-crepn vrepn 0 20p
-cq cmp_q 0 5f
+{tester_line("detn", "vdetn")}{tester_line("repn", "vrepn")}cq cmp_q 0 5f
 xdut vdd 0 rfin rfout tport iref off off off off off off cmp_q vthp vthn vdetn vrepn ikalna
-{''.join(copies)}
+{copies}
+iline 0 vdet_z dc 0 ac 0
+
 .control
 set num_threads=1
 sp lin 3 {F_TONE - 1e6:.6g} {F_TONE + 1e6:.6g}
@@ -118,306 +124,180 @@ let s21_re = real(s_2_1[1])
 let s21_im = imag(s_2_1[1])
 echo tgv s21 $&s21_re $&s21_im
 op
+let zero = v(vrep_z) - v(vdet_z)
+let vrep_z = v(vrep_z)
+let vdet_z = v(vdet_z)
+let fdet_z = v(xz.fdet)
+let frep_o = v(xo.frep)
+echo tgv zero_state $&zero $&vrep_z $&vdet_z $&fdet_z $&frep_o
 ac lin 3 {F_TONE - 1e6:.6g} {F_TONE + 1e6:.6g}
 let ph = 0.5 * (real(v(rfin_h)) * real(i(vin_h)) + imag(v(rfin_h)) * imag(i(vin_h)))
 let pl = 0.5 * (real(v(rfin_l)) * real(i(vin_l)) + imag(v(rfin_l)) * imag(i(vin_l)))
 let ph1 = ph[1]
 let pl1 = pl[1]
 echo tgv rfin_power $&ph1 $&pl1
+alter vtp_h ac = 0
+alter vtp_l ac = 0
+alter iline ac = 1
+ac dec 1 1 1e6
+let line = 1 / v(vdet_z)
+let g_line = real(line[0])
+let c_line = imag(line[6]) / (2 * pi * 1e6)
+echo tgv line $&g_line $&c_line
 .endc
 .end
 """
 
 
-def law_layout(s21_db):
-    """Source amplitude and start of each window, zero first."""
-    windows = [(0.0, 0.0)]
-    start = LAW_ZERO_NS * 1e-9
-    for target in LAW_TARGETS_DBM:
-        available = 10 ** ((target - s21_db) / 10) * 1e-3
-        windows.append((math.sqrt(8 * R0 * available), start))
-        start += LAW_LEVEL_NS * 1e-9
-    return windows, start
-
-
-def law_deck(setup, windows, stop):
-    points = ["0 0"]
-    for amplitude, start in windows[1:]:
-        points.append(f"{start:.6e} {points[-1].split()[1]}")
-        points.append(f"{start + 1e-9:.6e} {amplitude:.6e}")
-    envelope = " ".join(points)
-    return preamble("ikalna testgain, detector law", setup) + TESTER_PINS + f"""
+def state_deck(setup, rfin_v, tport_v, high, low, preset):
+    """The whole circuit held in one state of the test mode: the controls at the levels that
+    ikalna_seq holds, from its flops through 1 kohm, and the vdet line and filter node preset."""
+    vdet, fdet = preset
+    return preamble("ikalna testgain, one held state", setup) + f"""
 vsup vdd 0 {{vdd}}
-xref vdd iref off bench_iref
-von on 0 {{vdd}}
-voff off 0 0
-
-* tone at rfin from 50 ohm, stepped in level; tport idle in 50 ohm
-venv env 0 pwl({envelope})
-btone tone 0 v = v(env) * sin({2 * math.pi * F_TONE:.10e} * time)
-rtone tone rfin 50
-rtp tport 0 50
-vout rfout load 0
-rout load 0 50
-cq cmp_q 0 5f
-
-* test mode, both steps off, pins open
-xdut vdd 0 rfin rfout tport iref off on off off off off cmp_q vthp vthn vdet vrep ikalna
-
-.control
-set num_threads=1
-set wr_singlescale
-save v(xdut.fdet) v(xdut.frep) v(rfout) i(vout)
-tran {TIME_STEP} {stop + 5e-9:.6e} 0 {TIME_STEP}
-let fdet = v(xdut.fdet)
-let frep = v(xdut.frep)
-let vout = v(rfout)
-let iout = i(vout)
-wrdata law_wave.txt fdet frep vout iout
-.endc
-.end
-"""
-
-
-def hold_deck(setup, folder, precharge, stop):
-    amplitude = math.sqrt(8 * R0 * 10 ** (TPORT_DBM / 10) * 1e-3)
-    bits = {1: [], 0: []}
-    for index, (_, select, start, _) in enumerate(hold_times()):
-        for bit in (1, 0):
-            level = "{vdd}" if select >> bit & 1 else "0"
-            if index:
-                bits[bit].append(f"{start - 100e-12:.6e} {bits[bit][-1].split()[1]}")
-                bits[bit].append(f"{start + 100e-12:.6e} {level}")
-            else:
-                bits[bit].append(f"0 {level}")
-    # ngspice lowercases the .model line, so a project path with capitals names no file; the
-    # image goes into the run folder, where ngspice starts, under a lowercase name
-    image = os.path.join(ROOT, "build", "seq", "ikalna_seq.vvp")
-    if not os.path.isfile(image):
-        raise BenchError(f"no sequencer image {image}: run make rtl")
-    shutil.copyfile(image, os.path.join(folder, "ikalna_seq.vvp"))
-    return preamble("ikalna testgain, held states through ikalna_seq", setup) + TESTER_PINS + f"""
-.param tclk=20n
-vsup vdd 0 {{vdd}}
+vpd pd 0 0
 xref vdd iref pd bench_iref
 
-* tester rf: -15 dbm available at tport, rfin terminated, rfout loaded
-vtone tone 0 dc 0 sin(0 {amplitude:.6e} {F_TONE:.6e})
-rtone tone tport 50
-vin rfin term 0
-rterm term 0 50
+* tester rf: tones from 50 ohm at rfin and tport, rfout loaded
+vrf rf_src 0 dc 0 sin(0 {rfin_v:.6e} {F_TONE:.6e})
+rrf rf_src rfin 50
+vtp tp_src 0 dc 0 sin(0 {tport_v:.6e} {F_TONE:.6e})
+rtp tp_src tport 50
 vout rfout load 0
 rout load 0 50
 
-* tester lines precharged to the quiescent filter level
-.ic v(vdet)={precharge:.6f} v(vrep)={precharge:.6f}
+* controls as the sequencer's flops hold them
+vten ten_src 0 {{vdd}}
+rten ten_src test_en 1k
+vahi hi_src 0 {"{vdd}" if high else "0"}
+rahi hi_src att_hi 1k
+valo lo_src 0 {"{vdd}" if low else "0"}
+ralo lo_src att_lo 1k
+vstb stb_src 0 0
+rstb stb_src strobe 1k
+vpon pon_src 0 {{vdd}}
+rpon pon_src pins_on 1k
 
-* bench clock and tester controls through 50 ohm
-vclk clk_src 0 pulse(0 {{vdd}} 5n 200p 200p {{tclk/2-200p}} {{tclk}})
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 43n 0 43.2n {{vdd}})
-rrst rst_src rst_n 50
-vstart start_src 0 pwl(0 0 {HOLD_START_NS - 0.1:.4f}n 0 {HOLD_START_NS + 0.1:.4f}n {{vdd}})
-rstart start_src start 50
-vpd pd_src 0 0
-rpd pd_src pd 50
-vhold1 hold1_src 0 pwl({' '.join(bits[1])})
-rhold1 hold1_src hold_sel1 50
-vhold0 hold0_src 0 pwl({' '.join(bits[0])})
-rhold0 hold0_src hold_sel0 50
-
-* sequencer in icarus; bridge delays set, since they default to 1 ns
-.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=100p fall_delay=100p
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=100p t_fall=100p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["./ikalna_seq.vvp"] delay=300p
-ain [clk rst_n start pd hold_sel1 hold_sel0 cmp_q] [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d] to_logic
-aseq [clk_d rst_n_d start_d pd_d hold_sel1_d hold_sel0_d cmp_q_d]
-+ [test_en_d att_hi_d att_lo_d strobe_d pins_on_d result1_d result0_d done_d] seq_logic
-aout [test_en_d att_hi_d att_lo_d strobe_d pins_on_d result1_d result0_d done_d]
-+ [test_en_s att_hi_s att_lo_s strobe_s pins_on_s result1_s result0_s done_s] to_analog
-rten test_en_s test_en 1k
-rahi att_hi_s att_hi 1k
-ralo att_lo_s att_lo 1k
-rstb strobe_s strobe 1k
-rpon pins_on_s pins_on 1k
-xdn done_s 0 0 vdd vdd done sky130_fd_sc_hd__buf_2
-cdn done 0 20f
+* tester threshold and lines, the vdet line and its filter node preset
+vthp vthp 0 {{vdd-0.22}}
+vthn vthn 0 {{vdd-0.28}}
+{tester_line("det", "vdet")}{tester_line("rep", "vrep")}cq cmp_q 0 5f
+.ic v(vdet)={vdet:.7f} v(xdut.fdet)={fdet:.7f}
 
 xdut vdd 0 rfin rfout tport iref pd test_en att_hi att_lo strobe pins_on cmp_q vthp vthn vdet vrep ikalna
 
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 once a circuit holds xspice devices, which forced 5 to 14 ps steps
-* under the tone; the law run has no such device and runs at 7
-set xtrtol=7
 set wr_singlescale
-save v(vdet) v(vrep) v(rfout) i(vout) v(test_en) v(att_hi) v(att_lo) v(pins_on) v(done)
-tran {TIME_STEP} {stop + 5e-9:.6e} 0 {TIME_STEP}
-let vdet = v(vdet)
+save v(vdet) v(vrep) v(rfout) i(vout)
+tran {TIME_STEP} {(FAST_NS + SLOPE_NS) * 1e-9 + 1e-9:.6e} 0 {TIME_STEP}
+let level = v(vrep) - v(vdet)
+let power = v(rfout) * i(vout)
 let vrep = v(vrep)
-let vout = v(rfout)
-let iout = i(vout)
-let test_en = v(test_en)
-let att_hi = v(att_hi)
-let att_lo = v(att_lo)
-let pins_on = v(pins_on)
-let done = v(done)
-wrdata hold_wave.txt vdet vrep vout iout test_en att_hi att_lo pins_on done
+wrdata state_wave.txt level power vrep
+echo tgv done 1
 .endc
 .end
 """
 
 
-# running and reading
+# reading a held state
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|singular matrix"
-                        r"|no such vector|could not find|unknown subckt|cannot open|unable to open"
-                        r"|mismatched xspice/co-simulator", re.IGNORECASE)
-
-
-def run_deck(folder, name, text):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    with open(log_path) as handle:
-        lines = handle.read().splitlines()
-    errors = [line for line in lines if ERROR_LINE.search(line)]
-    if status != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed (status {status}): {'; '.join(errors[:3])}; see {log_path}")
-    values = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) >= 3 and fields[0] == "tgv":
-            try:
-                values[fields[1]] = [float(field) for field in fields[2:]]
-            except ValueError:
-                raise BenchError(f"{name}: unreadable value line '{line}'")
-    return values
-
-
-def read_wave(path, names):
-    """wrdata with wr_singlescale: time, then one column per vector."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no waveform file {path}")
-    columns = [[] for _ in range(len(names) + 1)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(columns):
-                raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
-            for column, field in zip(columns, fields):
-                column.append(float(field))
-    if len(columns[0]) < 100:
-        raise BenchError(f"{path} holds {len(columns[0])} points")
-    wave = dict(zip(["time"] + names, columns))
-    if any(not math.isfinite(v) for column in columns for v in column):
-        raise BenchError(f"{path}: nan or inf")
-    return wave
-
-
-def mean(wave, values, start, stop):
-    """Time average by the trapezoid rule over [start, stop]."""
-    time = wave["time"]
+def block_means(time, values, start, stop, length):
+    """Trapezoid means over consecutive blocks of the given length from start to stop, each
+    with its centre time."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise BenchError(f"window {start:g} to {stop:g} s lies outside the run")
-
-    def at(t):
-        index = min(max(bisect.bisect_right(time, t), 1), len(time) - 1)
-        low, high = time[index - 1], time[index]
-        share = (t - low) / (high - low) if high > low else 0.0
-        return values[index - 1] + share * (values[index] - values[index - 1])
-
-    first = bisect.bisect_right(time, start)
-    last = bisect.bisect_left(time, stop)
-    edges = [(start, at(start))] + [(time[k], values[k]) for k in range(first, last)] + [(stop, at(stop))]
-    total = sum(0.5 * (va + vb) * (tb - ta) for (ta, va), (tb, vb) in zip(edges, edges[1:]))
-    return total / (stop - start)
-
-
-def settled(samples):
-    """Final value of a one-pole settling from three equally spaced samples
-    (Aitken). Samples that move less than 20 uV and 0.2% are taken as
-    settled, since the solver's own wander is a few uV."""
-    first, second, third = samples
-    step_a, step_b = second - first, third - second
-    if abs(step_a) + abs(step_b) <= SETTLED_V + SETTLED_SHARE * abs(third):
-        return third, 0.0
-    ratio = step_b / step_a if step_a else math.inf
-    if not 0 < ratio < 0.95:
-        raise BenchError(f"not a one-pole settling: samples {first:.6g} {second:.6g} {third:.6g}")
-    correction = step_b * ratio / (1 - ratio)
-    return third + correction, correction
+    means, edge, index = [], start, 0
+    while edge + length <= stop * (1 + 1e-12):
+        while index + 1 < len(time) and time[index + 1] <= edge:
+            index += 1
+        points = [(edge, at(time, values, edge))]
+        k = index + 1
+        while k < len(time) and time[k] < edge + length:
+            points.append((time[k], values[k]))
+            k += 1
+        points.append((edge + length, at(time, values, edge + length)))
+        if len(points) < 8:
+            raise BenchError(f"block from {edge:g} s holds too few points")
+        area = sum(0.5 * (va + vb) * (tb - ta) for (ta, va), (tb, vb) in zip(points, points[1:]))
+        means.append((edge + length / 2, area / length))
+        edge += length
+    if len(means) < 3:
+        raise BenchError(f"the window from {start:g} to {stop:g} s holds {len(means)} blocks")
+    return means
 
 
-def window_samples(wave, values, stop, spacing):
-    return [mean(wave, values, stop - k * spacing - WINDOW, stop - k * spacing) for k in (2, 1, 0)]
+def at(time, values, moment):
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (moment - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
 
 
-# law
-
-def build_law(wave, windows, stop):
-    difference = [rep - det for rep, det in zip(wave["frep"], wave["fdet"])]
-    power = [v * i for v, i in zip(wave["vout"], wave["iout"])]
-    ends = [start for _, start in windows[1:]] + [stop]
-    spacing = LAW_SPACING_NS * 1e-9
-    points = []
-    for (amplitude, start), end in zip(windows, ends):
-        level, correction = settled(window_samples(wave, difference, end, spacing))
-        delivered = mean(wave, power, end - WINDOW, end)
-        points.append((amplitude, level, correction, delivered))
-        log(f"law {amplitude * 1e3:8.3f} mV source: level {level * 1e3:9.4f} mV "
-            f"(extrapolated {correction * 1e3:+.4f} mV), rfout {10 * math.log10(max(delivered, 1e-30) * 1e3):8.3f} dBm")
-    zero = points[0][1]
-    power_dbm = [dbm(delivered) for _, _, _, delivered in points[1:]]
-    level_mv = [(level - zero) * 1e3 for _, level, _, _ in points[1:]]
-    return Law(power_dbm, level_mv), zero
+def line_fit(points):
+    """Least-squares line through (t, v); returns the value at the last t and the slope."""
+    count = len(points)
+    t_mean = sum(t for t, _ in points) / count
+    v_mean = sum(v for _, v in points) / count
+    spread = sum((t - t_mean) ** 2 for t, _ in points)
+    if spread <= 0:
+        raise BenchError("a line needs points at two times at least")
+    slope = sum((t - t_mean) * (v - v_mean) for t, v in points) / spread
+    return v_mean + slope * (points[-1][0] - t_mean), slope
 
 
-def hold_times():
-    """(name, hold_sel, start, stop) of each held state; hold_sel of the
-    first is set before the sequence starts."""
-    times, start = [], HOLD_ENTRY_NS * 1e-9
-    for name, select, duration in HOLD_STATES:
-        times.append((name, select, start, start + duration * 1e-9))
-        start += duration * 1e-9
-    return times
+def read_state(folder):
+    wave = read_columns(os.path.join(folder, "state_wave.txt"), ["level", "power", "vrep"], least=100)
+    start, stop = FAST_NS * 1e-9, (FAST_NS + SLOPE_NS) * 1e-9
+    length = MEAN_PERIODS * PERIOD
+    level, slope = line_fit(block_means(wave["scale"], wave["level"], start, stop, length))
+    powers = block_means(wave["scale"], wave["power"], start, stop, length)
+    power = sum(v for _, v in powers) / len(powers)
+    replica = block_means(wave["scale"], wave["vrep"], start, stop, length)[-1][1]
+    return level, slope, power, replica
 
 
-def check_controls(wave, name, select, start, stop, vdd):
-    """The sequencer must hold test_en, pins_on and exactly the chosen step."""
-    want = {"test_en": 1, "pins_on": 1, "done": 1, "att_hi": int(select == 0), "att_lo": int(select == 1)}
-    time = wave["time"]
-    for signal, high in want.items():
-        picked = [v for t, v in zip(time, wave[signal]) if start <= t <= stop]
-        if not picked:
-            raise BenchError(f"no samples of {signal} in the {name} state")
-        if high and min(picked) < 0.9 * vdd or not high and max(picked) > 0.1 * vdd:
-            raise BenchError(f"{signal} is not {'high' if high else 'low'} through the {name} state")
+def settle(runner, guess, tau):
+    """Settled level of a held state. Each run starts with the vdet line preset to a trial level,
+    and the slope of the level after the fast transient gives the one-pole remainder. Two runs
+    also give the line's time constant. A level counts as settled once a run started on it ends
+    within SETTLED_MV or SETTLED_SHARE of it."""
+    history = []
+    trial = guess
+    for count in range(1, MOST_RUNS + 1):
+        level, slope, power, replica = runner(trial, count)
+        history.append((level, slope))
+        if len(history) >= 2:
+            (first, first_slope), (second, second_slope) = history[-2:]
+            if first_slope != second_slope:
+                fitted = (second - first) / (first_slope - second_slope)
+                if 0.5 * tau < fitted < 2 * tau:
+                    tau = fitted
+        final = level + tau * slope
+        if abs(final - trial) <= SETTLED_MV * 1e-3 + SETTLED_SHARE * abs(final):
+            return {"level": final, "remainder": final - trial, "runs": count, "power": power,
+                    "replica": replica, "tau": tau}
+        trial = final
+    raise BenchError(f"no settled level after {MOST_RUNS} runs: last trial {trial * 1e3:.4f} mV, "
+                     f"run ended at {level * 1e3:.4f} mV")
 
 
-def read_holds(wave, vdd):
-    difference = [rep - det for rep, det in zip(wave["vrep"], wave["vdet"])]
-    power = [v * i for v, i in zip(wave["vout"], wave["iout"])]
-    spacing = HOLD_SPACING_NS * 1e-9
-    readings = {}
-    for name, select, start, stop in hold_times():
-        first = stop - 2 * spacing - WINDOW
-        if first - start < HOLD_SETTLE_NS * 1e-9:
-            raise BenchError(f"the {name} state is too short for its samples")
-        check_controls(wave, name, select, first - 20e-9, stop, vdd)
-        level, correction = settled(window_samples(wave, difference, stop, spacing))
-        delivered = mean(wave, power, stop - WINDOW, stop)
-        readings[name] = (level, delivered, mean(wave, wave["vrep"], stop - WINDOW, stop))
-        log(f"hold {name}: vrep - vdet {level * 1e3:.4f} mV (extrapolated {correction * 1e3:+.4f} mV), "
-            f"rfout {10 * math.log10(max(delivered, 1e-30) * 1e3):.3f} dBm")
-    return readings
+def nearest_tau(known, level, default):
+    """Time constant fitted at the nearest level so far; the detector's own output resistance
+    shortens it as its current grows."""
+    if not known:
+        return default
+    return min(known, key=lambda pair: abs(pair[0] - level))[1]
 
+
+# the bench
 
 def environment():
     names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "vdd": "SIGNOFF_VDD"}
@@ -439,64 +319,98 @@ def measure(setup):
     folder = setup["dir"]
     figures = {}
 
-    values = run_deck(folder, "small", small_signal_deck(setup))
-    if "s21" not in values or "rfin_power" not in values:
-        raise BenchError("small-signal values missing")
+    values = run(folder, "small", small_signal_deck(setup), "tgv", ["s21", "rfin_power", "zero_state", "line"])
     s21 = complex(*values["s21"][:2])
     figures["ac_s21_db"] = 20 * math.log10(abs(s21))
     available = 1 / (8 * R0)
     for name, delivered in zip(("hi", "lo"), values["rfin_power"]):
-        figures[f"loss_{name}_db"] = 10 * math.log10(available / delivered) if delivered > 0 else None
-        if figures[f"loss_{name}_db"] is None:
+        if not delivered > 0:
             raise BenchError(f"no power reaches the rfin termination with the {name} step")
+        figures[f"loss_{name}_db"] = 10 * math.log10(available / delivered)
+    zero, vrep_pin, vdet_pin, fdet_node, frep_open = values["zero_state"][:5]
+    conductance, capacitance = values["line"][:2]
+    if not (conductance > 0 and capacitance > 0):
+        raise BenchError(f"vdet line of {conductance:g} S and {capacitance:g} F")
+    tau = capacitance / conductance
 
-    windows, stop = law_layout(figures["ac_s21_db"])
-    values = run_deck(folder, "law", law_deck(setup, windows, stop))
-    wave = read_wave(os.path.join(folder, "law_wave.txt"), ["fdet", "frep", "vout", "iout"])
-    law, _ = build_law(wave, windows, stop)
+    # the load seen at the filter node, and the branch current, from the zero state
+    load = 1 / (conductance - 1 / LINE_R)
+    figures["det_load_kohm"] = load / 1e3
+    figures["det_branch_ua"] = (setup["vdd"] - frep_open) / load * 1e6
+    figures["line_tau_us"] = tau * 1e6
+    log(f"zero state: vrep {vrep_pin:.6f} V, vdet {vdet_pin:.6f} V, line time constant {tau * 1e6:.4g} us")
+
+    def runner(rfin_v, tport_v, high, low, tag):
+        def one(trial, count):
+            name = f"{tag}_{count}"
+            preset = (vrep_pin - trial, vrep_pin - trial + fdet_node - vdet_pin)
+            subfolder = os.path.join(folder, name)
+            os.makedirs(subfolder, exist_ok=True)
+            run(subfolder, "state", state_deck(setup, rfin_v, tport_v, high, low, preset), "tgv", ["done"])
+            level, slope, power, replica = read_state(subfolder)
+            log(f"{name}: preset {trial * 1e3:.4f} mV, level {level * 1e3:.4f} mV, "
+                f"slope {slope * 1e3 / 1e9:+.5f} mV/ns, rfout {dbm(power) if power > 0 else float('nan'):.3f} dBm")
+            return level, slope, power, replica
+        return one
+
+    # law: tones at rfin, both steps off
+    levels, powers, law_runs, taus = [], [], [], []
+    for index, target in enumerate(LAW_DBM):
+        if len(levels) >= 2:
+            guess = Law(powers[-2:], [level * 1e3 for level in levels[-2:]]).level(target) * 1e-3
+        elif levels:
+            guess = levels[-1] * 10 ** ((target - powers[-1]) / 10)
+        else:
+            guess = GUESS_MV * 1e-3 * 10 ** ((target - GUESS_DBM) / 10)
+        source = amplitude(target - figures["ac_s21_db"])
+        state = settle(runner(source, 0.0, False, False, f"law{index}"), zero + guess,
+                       nearest_tau(taus, guess, tau))
+        taus.append((state["level"] - zero, state["tau"]))
+        law_runs.append(state["runs"])
+        levels.append(state["level"] - zero)
+        powers.append(dbm(state["power"]))
+        log(f"law: {powers[-1]:.3f} dBm, {levels[-1] * 1e3:.4f} mV in {state['runs']} runs")
+    law = Law(powers, [level * 1e3 for level in levels])
     write_law(os.path.join(folder, "law.txt"), law)
     figures["law_min_mv"] = law.min_mv
     figures["law_max_mv"] = law.max_mv
-    quiescent = mean(wave, wave["frep"], windows[1][1] - WINDOW, windows[1][1])
 
-    stop = hold_times()[-1][3]
-    run_deck(folder, "hold", hold_deck(setup, folder, quiescent, stop))
-    wave = read_wave(os.path.join(folder, "hold_wave.txt"),
-                     ["vdet", "vrep", "vout", "iout", "test_en", "att_hi", "att_lo", "pins_on", "done"])
-    readings = read_holds(wave, setup["vdd"])
-    zero = readings["zero"][0]
-    figures["zero_mv"] = zero * 1e3
-    figures["vrep_zero_v"] = readings["zero"][2]
-    for name in ("hi", "lo"):
-        level = (readings[name][0] - zero) * 1e3
+    # held states at -15 dbm from tport, rfin terminated
+    tone = amplitude(TPORT_DBM)
+    held = {"zero": settle(runner(0.0, tone, False, False, "zero"), zero, tau)}
+    figures["zero_mv"] = held["zero"]["level"] * 1e3
+    figures["vrep_zero_v"] = held["zero"]["replica"]
+    reference = held["zero"]["level"]
+    for name, high, low in (("hi", True, False), ("lo", False, True)):
+        predicted = TPORT_DBM - figures[f"loss_{name}_db"] + figures["ac_s21_db"]
+        guess = reference + law.level(predicted) * 1e-3
+        held[name] = settle(runner(0.0, tone, high, low, name), guess, nearest_tau(taus, guess - reference, tau))
+        level = (held[name]["level"] - reference) * 1e3
         figures[f"level_{name}_mv"] = level
         if law.covers(level):
-            power = law.power(level)
             incident = TPORT_DBM - figures[f"loss_{name}_db"]
-            figures[f"error_{name}_db"] = power - incident - figures["ac_s21_db"]
+            figures[f"error_{name}_db"] = law.power(level) - incident - figures["ac_s21_db"]
         else:
-            log(f"{name} step level {level:.3f} mV lies outside the law, "
-                f"{law.min_mv:.3f} to {law.max_mv:.3f} mV")
+            log(f"{name} step level {level:.3f} mV lies outside the law, {law.min_mv:.3f} to {law.max_mv:.3f} mV")
 
-    step = pick_step(figures["level_hi_mv"], figures["level_lo_mv"])
-    name = "hi" if step == HIGH else "lo"
-    figures["step"] = step
-    figures["p_rfout_dbm"] = law.power(figures[f"level_{name}_mv"])
-    figures["p_rfout_sim_dbm"] = dbm(readings[name][1])
-    figures["s21_test_db"] = figures["p_rfout_dbm"] - (TPORT_DBM - figures[f"loss_{name}_db"])
+    # the tester reads the high step
+    figures["p_rfout_dbm"] = law.power(figures["level_hi_mv"])
+    figures["p_rfout_sim_dbm"] = dbm(held["hi"]["power"])
+    figures["s21_test_db"] = figures["p_rfout_dbm"] - (TPORT_DBM - figures["loss_hi_db"])
     figures["error_db"] = figures["s21_test_db"] - figures["ac_s21_db"]
+    figures["runs"] = 1 + sum(state["runs"] for state in held.values()) + sum(law_runs)
     return figures
 
 
-ORDER = ["ac_s21_db", "loss_hi_db", "loss_lo_db", "zero_mv", "vrep_zero_v", "level_hi_mv", "level_lo_mv", "step",
+ORDER = ["ac_s21_db", "loss_hi_db", "loss_lo_db", "zero_mv", "vrep_zero_v", "level_hi_mv", "level_lo_mv",
          "p_rfout_dbm", "p_rfout_sim_dbm", "s21_test_db", "error_db", "error_hi_db", "error_lo_db",
-         "law_min_mv", "law_max_mv"]
+         "law_min_mv", "law_max_mv", "det_load_kohm", "det_branch_ua", "line_tau_us", "runs"]
 
 
 def main():
     try:
         figures = measure(environment())
-    except (BenchError, LawError) as error:
+    except (BenchError, LawError, SpiceError) as error:
         log(str(error))
         return 1
     for name in ORDER:

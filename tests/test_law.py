@@ -85,12 +85,19 @@ def test_garbled_table_fails(tmp_path, text):
         law.read_law(str(path))
 
 
-@pytest.mark.parametrize("level_hi, level_lo, step", [
-    (300.0, 30.0, law.HIGH),
-    (301.0, 30.1, law.LOW),
-    (300.0, 301.0, law.HIGH),
-    (301.0, 300.0, law.LOW),
-    (5.0, 0.4, law.HIGH),
-])
-def test_step_rule(level_hi, level_lo, step):
-    assert law.pick_step(level_hi, level_lo) == step
+def test_level_inverts_power_and_extends_the_ends():
+    table = square_law()
+    for level in (table.min_mv, 20.0, 80.0, 300.0, table.max_mv):
+        assert table.level(table.power(level)) == pytest.approx(level, rel=1e-9)
+    # beyond both ends the square law goes on: 3 dB below the lowest point halves its level
+    assert table.level(table.power_dbm[0] - 3.0103) == pytest.approx(table.min_mv / 2, rel=1e-4)
+    assert table.level(table.power_dbm[-1] + 3.0103) == pytest.approx(table.max_mv * 2, rel=1e-4)
+
+
+def test_level_follows_a_bend():
+    # slopes of 1 and 2 decades a decade: the segment that holds the power sets the level
+    bent = law.Law([-20.0, -10.0, 0.0], [1.0, 10.0, 1000.0])
+    assert bent.level(-15.0) == pytest.approx(10 ** 0.5)
+    assert bent.level(-5.0) == pytest.approx(100.0)
+    assert bent.level(5.0) == pytest.approx(10000.0)
+    assert bent.level(-25.0) == pytest.approx(10 ** -0.5)
