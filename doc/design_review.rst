@@ -209,7 +209,9 @@ has the run that now covers it.
        ikalna_cmp, so both pairs see the same kick. The offset bench drives the comparator
        through the detector's exact load resistors and filter capacitors. thr_gain_ratio reads
        1.0002 at every corner, with an offset sigma of 2.35 to 3.20 mV over 30 samples (CI run
-       at commit 65ccbff).
+       at commit 65ccbff). Since review case F8 the bench drives the comparator from the
+       detector itself at zero input and takes the ratio with vthp 20 mV above and below frep
+       (doc/failures.rst, "Offset bench beside the detector's levels").
      - ``offset`` at every corner; rows threshold_gain and offset_corners.
    * - E8
      - The replica's tap capacitor went to vss while the signal's goes to the drain, which

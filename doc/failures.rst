@@ -162,6 +162,32 @@ Threshold pair behind a stiff source
    pair's gates sit behind a copy of the detector's load and filter inside ikalna_cmp, and the bench
    drives the signal pair through the detector's own values. The ratio is 1.0002 at tt.
 
+Offset bench beside the detector's levels
+   The offset bench set the signal pair's levels from sources 0.15 to 0.35 V below vdd, while the
+   zero-input frep sits 62 mV below vdd at ff_cold, and it placed vthp at vrep, so both pairs sat
+   at the same levels at the trip point and the threshold gain read 1.0002 at every corner. In the
+   sequence frep sits 10 to 18 mV above vthp at the strobes. The bench also repeated the
+   detector's load and filter values. It now drives the comparator from ikalna_det itself,
+   enabled at zero input, and draws a test current from fdet, so the levels are the detector's
+   own at every corner and sample. The trip point is read as frep - fdet at the comparator's
+   inputs, which leaves the detector's own offset out. With vthp 20 mV above and below frep the
+   threshold gain reads 0.955 at ss_hot and 0.973 at tt, the low side being the worse one at
+   every corner but ff_cold (``signoff sim signoff/ikalna.toml offset --samples 0`` at the five
+   corners).
+
+Offset at the detector's level
+   At the detector's own levels the offset sigma over 30 samples reads 3.00 mV at tt, 2.35 mV at
+   ss_hot, 3.00 mV at ss_cold, 3.36 mV at ff_hot and 4.23 mV at ff_cold, over the 4 mV row
+   (``signoff sim signoff/ikalna.toml offset --samples 30``), against 2.65 mV at tt and 2.63 mV at
+   ff_cold with the levels 0.25 V below vdd. The former bench with its offset search moved to
+   62 mV below vdd read 5.60 mV at ff_cold, so the level and not the detector sets the rise. Near
+   vdd the pairs run at a high current through their degeneration, the integrating nodes fall
+   early and the latch's nfets (XM9, XM10, W 4, L 0.3) decide with little gain ahead of them. A
+   5 mV step in series with the gate of XM9 moved the offset by 4.3 mV at ff_cold and 2.8 mV at
+   tt, against 5.0 mV for an input device and under 0.1 mV for a latch pfet (nominal runs of
+   the offset search alone). The comparator is not changed yet, and the row offset_corners is missed
+   at ff_cold.
+
 Sequencer
 ---------
 
@@ -234,6 +260,12 @@ Symbol pins out of step
    xschem exits with status 10 when a symbol's pins differ from the schematic's port pins. The
    Makefile stops there. The symbols are kept by hand beside their schematics, and a port change
    is made in both.
+
+Negative values in compose
+   ``compose shifts values 0 0.02 0.02 -0.02 -0.02`` reads ``0.02 -0.02`` as a subtraction and
+   gives three values, so the offset bench indexed past the end and ngspice printed only
+   "upper limit" warnings, which signoff took as a failed run. The negative entries are set with
+   ``let`` after the compose.
 
 Measures on expressions
    ``meas ... find par('...')`` is not accepted in ``.control``, and the failed measure voided the

@@ -24,7 +24,7 @@ SOURCE = {
     "sparam": WHOLE, "noise": WHOLE, "power": WHOLE, "pdown": WHOLE, "detector": WHOLE,
     "supply_ripple": WHOLE, "testgain": WHOLE, "sequence": WHOLE + ", ikalna_seq in Icarus",
     "att": "schematic (ikalna_att)",
-    "offset": "schematic (ikalna_cmp) behind copies of the detector's load and filter",
+    "offset": "schematic (ikalna_cmp) behind the extracted detector at zero input",
     "model": "model, parameters from block runs on the extracted core, against the extracted core",
     "logic": "RTL and model in Icarus",
     "flow": "routed ikalna_seq (OpenROAD, sky130hd)",
