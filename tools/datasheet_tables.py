@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the datasheet's tables from the spec folder of one sign-off run of
-signoff/ikalna.toml: every row at every corner with its source, the model
-against the transistors, and the tester's constants and detector law.
-
-    datasheet_tables.py SPEC_FOLDER "RUN" > doc/datasheet_tables.rst
-
-RUN names the run in each caption (for example "CI at commit 1234abc"). A row
-of the configuration with no value stops the script, so a table never leaves a
-row out silently; a pending row is printed as such.
-"""
 import csv
 import math
 import os
@@ -16,6 +6,7 @@ import re
 import sys
 import tomllib
 
+USAGE = 'usage: datasheet_tables.py SPEC_FOLDER "RUN" > doc/datasheet_tables.rst'
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
@@ -23,7 +14,7 @@ WHOLE = "extracted core; ikalna_att, ikalna_cmp and kit cells from schematics"
 SOURCE = {
     "sparam": WHOLE, "noise": WHOLE, "power": WHOLE, "pdown": WHOLE, "detector": WHOLE,
     "supply_ripple": WHOLE, "testgain": WHOLE, "sequence": WHOLE + ", ikalna_seq in Icarus",
-    "att": "schematic (ikalna_att)",
+    "att": "schematic (ikalna_att); the gated isolation with the whole top, extracted core",
     "offset": "schematic (ikalna_cmp) behind the extracted detector at zero input",
     "model": "model, parameters from block runs on the extracted core, against the extracted core",
     "logic": "RTL and model in Icarus",
@@ -169,13 +160,14 @@ def model_table(spec, values, run):
 
 
 def tester_table(spec, run):
-    header = ["corner", "15 dB step loss (dB)", "25 dB step loss (dB)", "vrep at zero input (V)"]
+    header = ["corner", "15 dB step loss (dB)", "25 dB step loss (dB)", "vrep at zero input (V)",
+              "detector load (kohm)", "detector branch current (uA)"]
     lines, laws = [], {}
     for corner in CORNERS:
         where = f"testgain at {corner}"
         figures = printed(os.path.join(spec, "testgain", corner, "command.log"))
         lines.append([corner] + [cell(pick(figures, name, where)) for name in
-                                 ("loss_hi_db", "loss_lo_db", "vrep_zero_v")])
+                                 ("loss_hi_db", "loss_lo_db", "vrep_zero_v", "det_load_kohm", "det_branch_ua")])
         path = os.path.join(spec, "testgain", corner, "law.txt")
         if not os.path.isfile(path):
             raise TableError(f"no law table {path}")
@@ -187,7 +179,7 @@ def tester_table(spec, run):
             laws[corner] = [(float(power), float(level)) for power, level in records[1:]]
         except ValueError:
             raise TableError(f"{path}: unparsed line")
-    text = simple_table(f"Step losses and the zero-input replica level ({run})", header, lines)
+    text = simple_table(f"Step losses, the zero-input replica level and the detector's bias ({run})", header, lines)
     count = len(laws["tt"])
     if any(len(law) != count for law in laws.values()):
         raise TableError("the corners' laws have different lengths")
@@ -201,7 +193,7 @@ def tester_table(spec, run):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[4], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     spec, run = argv[1], argv[2]
     try:
