@@ -1,6 +1,7 @@
 comparator offset and threshold gain by bisection, behind the detector at zero input
 
 .csparam vsup={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5
@@ -11,14 +12,15 @@ vclk clk_src 0 pulse(0 {vdd} 1.5n 0.2n 0.2n 19.8n 100n)
 rclk clk_src clk_in 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* the detector is enabled from the operating point on, as after its settling in the sequence,
-* while the latch gets its own test_en edge at 0.5 ns so that every run starts from a cleared latch
-* and not from the balanced state an operating point can leave in it
+* detector and comparator are enabled from the operating point on, as 800 ns after test_en in the
+* sequence, since the comparator's tail bias takes about 10 ns to rise. The sr latch is preset
+* cleared, because an operating point can leave it balanced
 vden den_src 0 dc {vdd}
 rden den_src den_in 50
 xdenbuf den_in 0 0 vdd vdd det_en sky130_fd_sc_hd__buf_2
-vten ten_src 0 pulse(0 {vdd} 0.5n 0.2n 0.2n 1u 2u)
+vten ten_src 0 dc {vdd}
 rten ten_src ten_in 50
+.ic v(x1.qi)=0 v(x1.qbi)={vdd}
 xtenbuf ten_in 0 0 vdd vdd test_en sky130_fd_sc_hd__buf_2
 vpon pon_src 0 dc 0
 rpon pon_src pon_in 50
@@ -95,8 +97,14 @@ compose vtlist values 0 0.06 0.06
 compose halves values 0.008 0.003 0.003
 compose rounds values 7 6 6
 let trip = 0 * vector(3)
+
+* the threshold gain is judged in the nominal run, so a mismatch sample searches the offset alone
+let searches = 3
+if mismatch gt 0.5
+  let searches = 1
+end
 let k = 0
-while k lt 3
+while k lt searches
   let vt = vtlist[k]
   let shift = shifts[k]
   let level = frep0 + shift
@@ -188,19 +196,21 @@ while k lt 3
 end
 
 let vos_mv = 1000 * trip[0]
-let gain_above = (trip[1] - trip[0]) / vtlist[1]
-let gain_below = (trip[2] - trip[0]) / vtlist[2]
-let ratio = gain_above
-if abs(gain_below - 1) gt abs(gain_above - 1)
-  let ratio = gain_below
-end
 let frep_drop_mv = 1000 * drop
 let det_zero_mv = 1000 * dzero
 echo "frep_drop_mv = $&frep_drop_mv"
 echo "det_zero_mv = $&det_zero_mv"
 echo "vos_mv = $&vos_mv"
-echo "thr_gain_above = $&gain_above"
-echo "thr_gain_below = $&gain_below"
-echo "thr_gain_ratio = $&ratio"
+if searches eq 3
+  let gain_above = (trip[1] - trip[0]) / vtlist[1]
+  let gain_below = (trip[2] - trip[0]) / vtlist[2]
+  let ratio = gain_above
+  if abs(gain_below - 1) gt abs(gain_above - 1)
+    let ratio = gain_below
+  end
+  echo "thr_gain_above = $&gain_above"
+  echo "thr_gain_below = $&gain_below"
+  echo "thr_gain_ratio = $&ratio"
+end
 .endc
 .end

@@ -38,16 +38,35 @@ C {lab_pin.sym} 920 0 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l24 lab=xr}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=st}
 T {matches m1} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 200 0 0 {name=R1 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 20 170 0 0 {name=l26 lab=ss}
-C {lab_pin.sym} 20 230 0 0 {name=l27 lab=tail}
-C {lab_pin.sym} 0 200 0 0 {name=l28 lab=vss}
-T {own tail per pair, current set by its own common mode} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=R2 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 320 170 0 0 {name=l29 lab=st}
-C {lab_pin.sym} 320 230 0 0 {name=l30 lab=tail}
-C {lab_pin.sym} 300 200 0 0 {name=l31 lab=vss}
-T {matches r1} 340 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MT1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l200 lab=vbn}
+C {lab_pin.sym} 20 200 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 20 170 0 0 {name=l202 lab=ss}
+C {lab_pin.sym} 20 230 0 0 {name=l203 lab=tail}
+T {own current per pair, so a pair near vdd keeps its gain} 40 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MT2 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 200 0 0 {name=l204 lab=vbn}
+C {lab_pin.sym} 320 200 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 320 170 0 0 {name=l206 lab=st}
+C {lab_pin.sym} 320 230 0 0 {name=l207 lab=tail}
+T {matches mt1} 340 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l208 lab=vbn}
+C {lab_pin.sym} 20 400 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 20 370 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 20 430 0 0 {name=l211 lab=vss}
+T {mirror diode, matches mt1} 40 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RB W=1 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 370 0 0 {name=l212 lab=bsup}
+C {lab_pin.sym} 200 430 0 0 {name=l213 lab=vbn}
+C {lab_pin.sym} 180 400 0 0 {name=l214 lab=vss}
+T {about 20 uA a pair at tt; less current costs threshold gain} 220 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 560 0 0 {name=MBE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 560 0 0 {name=l215 lab=clear}
+C {lab_pin.sym} 220 560 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 220 530 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 220 590 0 0 {name=l218 lab=bsup}
+T {bias only while test_en is high} 240 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 400 0 0 {name=M17 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 430 400 0 0 {name=l32 lab=clk}
 C {lab_pin.sym} 470 400 0 0 {name=l33 lab=vss}
