@@ -240,12 +240,17 @@ tport and rfin at every corner (rows isolation_hi_gated and isolation_lo_gated,
 The threshold pair is placed with vthp at the replica's zero-input level and vthn 60 mV below
 it:
 
-   vthp = 1.1165 vdd - 0.3559 V - 0.742 mV/K x (T - 27 C), vthn = vthp - 60 mV
+   vthp = 1.1255 vdd - 0.3846 V - 0.744 mV/K x (T - 27 C), vthn = vthp - 60 mV
 
-This fit lies within 3.7 mV of the replica's zero-input level on the extracted core at the five
-corners (table of step losses under Electrical characteristics). An error of this size moves the threshold pair's common
-mode, not the 60 mV between its inputs, and the threshold pair's gain matches the signal pair's
-within 5% over that range.
+This fit lies within 3.3 mV of the replica's zero-input level at the pins on the extracted core at
+the five corners (table of step losses under Electrical characteristics). An error of this size
+moves the threshold pair's common mode, not the 60 mV between its inputs. With vthp 20 mV above or
+below the replica's level, the threshold pair's gain lies within 0.959 to 1.021 of the signal
+pair's (row threshold_gain).
+
+The comparator's input pairs each run from their own current source, mirrored from a bias that
+test_en switches on, about 20 uA a pair at tt. The bias takes about 10 ns to rise, well within
+the 800 ns between test_en and the first strobe.
 
 Sequence
 ~~~~~~~~
@@ -336,30 +341,33 @@ that hold_sel selects, with pins_on high:
      - test circuits off
      - none; vdet and vrep are disconnected
 
-vdet and vrep charge the tester line through the pin gates. Each filter node has about 166 kohm
-of output resistance at tt, so against the line's 20 pF it settles with a time constant near
-3.4 us. The tester precharges its lines to the zero-input vrep level (table of step losses under Electrical characteristics)
-and either holds each state for about 20 us, as the sequencer's testbench does, or extrapolates
-the one-pole settling from three samples 250 ns apart, as the test-mode bench does after holds
-of 0.7 us (zero), 1.0 us (low step) and 1.2 us (high step). The tester then:
+vdet and vrep charge the tester line through the pin gates. Each filter node has 141 to
+196 kohm of output resistance over the corners (table of step losses), so against the line's
+20 pF it settles with a time constant of 2.9 to 4.0 us. The tester either holds each state for
+about 20 us, as the sequencer's testbench does, or presets its lines and reads the one-pole
+remainder from the slope, as the test-mode bench does. The tester then:
 
-1. subtracts the zero reading of vrep - vdet from the step's reading;
-2. uses the high step unless its level exceeds 300 mV, and the low step otherwise;
-3. converts the level to the power delivered into the rfout load through the corner's law
+1. subtracts the zero reading of vrep - vdet from the high step's reading;
+2. converts that level to the power delivered into the rfout load through the corner's law
    (table of the detector law under Electrical characteristics), interpolating log(level)
    linearly against dBm;
-4. subtracts the power at the LNA input, -15 dBm less the step's loss.
+3. subtracts the power at the LNA input, -15 dBm less the high step's loss.
 
-The result lies within 1.5 dB of the S21 of an AC run at every corner (the row testgain).
+The law runs from -23 to -11 dBm into the load, which holds the high step's reading of every part
+from 8 dB of gain up to the highest gain of the corners (18.1 dB at ff_cold). The low step's
+reading is not used. The result lies within 1.5 dB of the S21 of an AC run at every corner (the
+row testgain).
 
 Detector law
 ~~~~~~~~~~~~
 
 .. image:: img/ikalna_law.png
 
-The law is the level vrep - vdet above the zero reading against the power delivered into the
-50 ohm load at rfout, tabulated at each corner with tones at rfin, from the test-mode bench of
-the run named in the tables.
+The law is the level vrep - vdet at the pins, with the tester's lines on them, above the zero
+reading against the power delivered into the 50 ohm load at rfout, tabulated at each corner with
+tones at rfin, from the test-mode bench of the run named in the tables. The detector's signal and
+replica branches each carry 0.44 to 1.02 uA at zero input over the corners, into their loads of
+141 to 196 kohm (table of step losses).
 
 Test sequencer
 --------------

@@ -238,3 +238,92 @@ has the run that now covers it.
        extraction with each finger lumped at one node gives 8.7 and 10.5 ohm, which the same
        model reproduces within 2%.
      - ``noise`` includes rg1 and rg2 at every corner.
+
+Review of the drawn core
+------------------------
+
+The landed design with its core drawn and extracted was reviewed in the same way. The cases below
+are those that the work on the sign-off's time and the test mode's benches took up. The others
+(F2 to F7, F9 to F11) wait for the package, ratings and low-gain work and are listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - On 8 cores that other runs also used, testgain had not finished a corner after 45 minutes,
+       so the sign-off failed. Unloaded it took 1171 to 1202 s a corner and .ci/run 1783 to 1839 s.
+     - blocker
+     - testgain reads each law point and held state from short runs of the whole circuit at
+       ikalna's pins, each started with the vdet line preset to a trial level and settled by its
+       one-pole remainder, so it simulates about 1.7 us a corner in place of 7.7 us. KLU solves
+       the long transient decks, the ripple bench takes its clean level from the operating
+       point, the longest benches start first, and the drawn cells' configurations and the unit
+       tests run beside the whole circuit's sign-off.
+     - CI prints each bench's time and the total (tools/bench_times.py); the times are recorded
+       in doc/runs/ci_times.txt and doc/runs/testgain.rst.
+   * - F8
+     - The offset bench set the signal pair 0.15 to 0.35 V below vdd, while the zero-input frep
+       sits 62 mV below vdd at ff_cold, and it placed vthp at the signal pair's level, so the
+       threshold gain read 1.0002 at every corner.
+     - minor
+     - The bench drives the comparator from ikalna_det at zero input, so its levels are the
+       detector's own at every corner and sample, and reads the threshold gain with vthp 20 mV
+       above and below frep. At those levels the offset sigma read 4.23 mV at ff_cold, over the
+       4 mV row, so the comparator's pairs now run from current sources in place of their
+       degeneration resistors (doc/failures.rst, Offset at the detector's level).
+     - ``offset`` at every corner: sigma 2.36 to 3.93 mV, threshold gain 0.959 to 0.977; rows
+       offset, offset_corners and threshold_gain. tests/test_offset_bench.py.
+   * - F12
+     - meas/rf.py and meas/stress.py opened with docstrings that summarised their modes,
+       benches/reference.spice with a summary, and the model carried long derivations in its
+       comments.
+     - style
+     - Rewritten as labels, with a reason only where a reader would not expect the line. The
+       model and the reference deck are unchanged but for their comments.
+     - Reading; the model bench's figures are unchanged to the last digit at tt.
+   * - F13
+     - On a machine whose python3 is the distribution's own, .ci/run stopped at its first step,
+       since pip refuses to install into an externally managed environment.
+     - minor
+     - .ci/run installs pytest into a virtual environment under build/, and installs the
+       distribution's python3-venv first where the venv module is missing.
+     - .ci/run with /usr/bin/python3 (Python 3.13, externally managed) first on PATH and an empty
+       HOME.
+
+Review of the plan for the low-gain setting and the package
+------------------------------------------------------------
+
+Two cases of that review concern the sign-off's time and the test mode's reading rule. The
+others wait for the package, ratings and low-gain work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - G7
+     - The loaded CI run slowed testgain 2.25 times, so a 20 minute aim becomes 45 minutes on
+       such a machine.
+     - minor
+     - testgain within 5 minutes a corner and .ci/run within 13 minutes on 8 cores.
+     - ``testgain`` at every corner, times in doc/runs/testgain.rst; doc/runs/ci_times.txt.
+   * - G10
+     - The tester read the step whose level lay between 40 and 300 mV, but at tt the high step
+       gives 378 mV and the low step 30 mV, so no step qualified. The plan gave the detector
+       about 10 uA a branch where the built one runs near 0.8 uA.
+     - minor
+     - The tester reads the high step. The law is tabulated at the pins from -23 to -11 dBm into
+       the rfout load, which covers a part of 8 dB up to the highest gain of the corners, and
+       testgain prints the detector's load and branch current, which the datasheet states.
+     - ``testgain`` at every corner; tests/test_law.py.

@@ -192,8 +192,38 @@ Offset at the detector's level
    early and the latch's nfets (XM9, XM10, W 4, L 0.3) decide with little gain ahead of them. A
    5 mV step in series with the gate of XM9 moved the offset by 4.3 mV at ff_cold and 2.8 mV at
    tt, against 5.0 mV for an input device and under 0.1 mV for a latch pfet (nominal runs of
-   the offset search alone). The comparator is not changed yet, and the row offset_corners is missed
-   at ff_cold.
+   the offset search alone).
+
+   The input pairs' sources sat near 1.45 V at ff_cold, so the input devices fell into triode at
+   about the time the latch's nfets turned on, and a waveform of one strobe showed the integrating
+   nodes tracking the sources down. Seven tries on the latch and the degeneration, each 30
+   samples at ff_cold, all read worse: latch nfets of W 16, L 0.3 (5.88 mV), W 8, L 0.6 (4.90 mV),
+   W 2, L 0.3 (4.70 mV), W 4, L 1 (5.25 mV) and W 2, L 0.6 (4.40 mV), the degeneration halved
+   (4.74 mV), and halved with a latch of W 8 (4.97 mV). A larger latch raised its own share faster
+   than its mismatch fell, 2.9 times a step at its gate for W 16 against 0.85 for W 4. Each pair
+   now has its own current source (MT1, MT2, W 8, L 2) mirrored from a bias that test_en switches
+   on, about 20 uA a pair at tt, in place of its resistor. A latch step then moves the offset by
+   0.62 times itself at ff_cold, and the sigma reads 2.83 mV at tt, 2.36 mV at ss_hot, 3.01 mV at
+   ss_cold, 2.91 mV at ff_hot and 3.93 mV at ff_cold, with the threshold gain 0.959 to 0.977
+   (``signoff sim signoff/ikalna.toml offset`` at the five corners). Twice and four times that
+   current read 4.08 and 4.33 mV at ff_cold, and half of it 3.64 mV with a threshold gain of 0.948.
+   ff_cold keeps the least margin of any offset figure.
+
+Decision time of the current-source tails
+   The comparator run of the model bench (30 mV either side of the threshold) reads 11.8 ns from
+   strobe to cmp_q at tt and 16.1 ns at ss_cold with the current-source tails, against 3.1 ns at
+   tt with the degeneration resistors, since the whole decision now flows through about 20 uA a
+   pair. ikalna_seq takes the result one clock period (20 ns) after the strobe rises, so about
+   4 ns remain at ss_cold for 30 mV, and a part within a few mV of the threshold may be taken
+   before its decision. The model bench's check of the delay was raised from 10 ns to that
+   period. Not mended, and listed in signoff/pending.
+
+Tail bias in the offset bench
+   The tail bias takes about 10 ns to rise at ss_cold. The offset bench first raised test_en 0.5 ns
+   before each strobe to clear the latch, so every decision came while the bias rose, and the
+   nominal offset read 4.4 mV at ss_cold. In the sequence test_en rises 800 ns before the first
+   strobe. The bench now holds test_en high from the operating point and presets the sr latch
+   cleared, and the nominal offset is under 1 mV at every corner.
 
 Sequencer
 ---------
@@ -310,12 +340,14 @@ One analysis per co-simulation
    The sequence bench first took the tester's zero reading from an operating point with test_en
    held high, then ran the transient. d_cosim connected no ports in the second analysis (input
    counts 7/0) and the run gave no figure. The threshold now sits at the zero-state vrep that
-   testgain read at the five corners, fitted as 0.736 vdd + 0.187 V (within 17 mV of each).
+   testgain read at the five corners, then fitted as 0.736 vdd + 0.187 V (within 17 mV of each). The
+   fit has since been redone on the extracted core, and the sequence deck states the one in use.
 
 Small steps under XSPICE
    testgain's hold run fell to 5 to 14 ps steps while a step was on. ngspice cuts trtol from 7 to
    1 in a circuit that holds XSPICE devices, and the hold and sequence runs carry ikalna_seq in
-   d_cosim. Both decks set ``xtrtol=7``, and the hold run at tt fell from 518 s to 259 s.
+   d_cosim. Both decks set ``xtrtol=7``, and the hold run at tt fell from 518 s to 259 s. The
+   test-mode bench has since dropped the sequencer, and only the sequence deck sets it.
 
 Low end of the law at ss_hot
    With the detector of the second cut, the law's two lowest points at ss_hot read 3.22 mV at

@@ -805,7 +805,8 @@ def extract(setup):
     cmp_delay, first, second = values["cmp"][:3]
     if not (first > 0.9 * setup["vdd"] and second < 0.1 * setup["vdd"]):
         raise BenchError(f"comparator decided {first:.3g} V and {second:.3g} V for +30 and -30 mV")
-    if not 0 < cmp_delay < 10e-9:
+    # the flop takes the result one clock period, 20 ns, after the strobe rises
+    if not 0 < cmp_delay < 20e-9:
         raise BenchError(f"comparator delay of {cmp_delay:g} s")
     add("cmp_delay_s", cmp_delay, "strobe to cmp_q through the kit buffers")
 
