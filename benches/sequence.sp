@@ -79,13 +79,13 @@ set num_threads=1
 set xtrtol=7
 
 save v(iref) v(vdd) v(start) v(done) v(result1) v(result0) v(strobe) v(cmp_q) v(xdut.fdet) v(xdut.frep)
-tran 20p 1.75u 0 20p
+tran 20p 1.62u 0 20p
 let half = v(vdd)[0] / 2
 
 let bit1 = -1
 let bit0 = -1
-meas tran bit1 find v(result1) at=1.72u
-meas tran bit0 find v(result0) at=1.72u
+meas tran bit1 find v(result1) at=1.61u
+meas tran bit0 find v(result0) at=1.61u
 if bit1 ge 0 and bit0 ge 0
   let result = 2 * (bit1 gt half) + (bit0 gt half)
   let result_high = bit1 gt half
@@ -116,7 +116,7 @@ let dv_high_mv = dv_high*1000
 let dv_low_mv = dv_low*1000
 echo dv_high_mv = $&dv_high_mv
 echo dv_low_mv = $&dv_low_mv
-meas tran v_iref avg v(iref) from=1.6u to=1.7u
+meas tran v_iref avg v(iref) from=1.5u to=1.6u
 echo v_iref = $&v_iref
 .endc
 .end

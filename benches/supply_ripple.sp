@@ -40,23 +40,65 @@ set num_threads=1
 save v(vdet) v(vrep) v(xdut.fdet) v(xdut.frep) v(iref) v(vdd)
 
 * the tester line (20 pf behind the detector load) settles with a time constant of about 3.5 us,
-* so the levels are read over the last 50 ripple periods of 12 us
-tran 200p 12u 0 200p
+* so the shift is taken as the end of a one-pole settling through three window means 1 us apart
+tran 200p 3.2u 0 200p
 let pins = v(vrep) - v(vdet)
 let filters = v(xdut.frep) - v(xdut.fdet)
-meas tran pins_ripple avg pins from=11u to=12u
-meas tran filters_ripple avg filters from=11u to=12u
-meas tran vdd_pp pp v(vdd) from=11u to=12u
-meas tran v_iref avg v(iref) from=11u to=12u
-
+meas tran pins_1 avg pins from=1.0u to=1.2u
+meas tran pins_2 avg pins from=2.0u to=2.2u
+meas tran pins_3 avg pins from=3.0u to=3.2u
+meas tran filters_1 avg filters from=1.0u to=1.2u
+meas tran filters_2 avg filters from=2.0u to=2.2u
+meas tran filters_3 avg filters from=3.0u to=3.2u
+meas tran vdd_pp pp v(vdd) from=3.0u to=3.2u
+meas tran v_iref avg v(iref) from=3.0u to=3.2u
 
 * without the ripple the circuit rests at its operating point, from which the ripple run starts
 op
 let pins_clean = v(vrep) - v(vdet)
 let filters_clean = v(xdut.frep) - v(xdut.fdet)
+
+* steps under 1 uV are the solver's own wander and count as settled
+let rate = 0
+let settled = 1
+let pins_ripple = tran1.pins_3
+let step_a = tran1.pins_2 - tran1.pins_1
+let step_b = tran1.pins_3 - tran1.pins_2
+if abs(step_a) gt 1e-6
+  let rate = step_b / step_a
+  if rate le 0
+    let settled = 0
+  end
+  if rate ge 0.95
+    let settled = 0
+  end
+  if settled eq 1
+    let pins_ripple = tran1.pins_3 + step_b * rate / (1 - rate)
+  end
+end
+let filters_ripple = tran1.filters_3
+let step_a = tran1.filters_2 - tran1.filters_1
+let step_b = tran1.filters_3 - tran1.filters_2
+if abs(step_a) gt 1e-6
+  let rate = step_b / step_a
+  if rate le 0
+    let settled = 0
+  end
+  if rate ge 0.95
+    let settled = 0
+  end
+  if settled eq 1
+    let filters_ripple = tran1.filters_3 + step_b * rate / (1 - rate)
+  end
+end
+if settled eq 0
+  echo "failed: the shift does not settle as one pole"
+  quit 1
+end
+
 * the ripple run's figures stay in its own plot, tran1
-let ripple_shift_mv = (tran1.pins_ripple - pins_clean) * 1000
-let filter_shift_mv = (tran1.filters_ripple - filters_clean) * 1000
+let ripple_shift_mv = (pins_ripple - pins_clean) * 1000
+let filter_shift_mv = (filters_ripple - filters_clean) * 1000
 let vdd_ripple_mv = tran1.vdd_pp * 1000
 let v_iref = tran1.v_iref
 echo "ripple_shift_mv = $&ripple_shift_mv"

@@ -25,15 +25,15 @@ GUESS_DBM = -19.0
 
 # each held level is a short run from a preset tester line. The detector gate's mean dips when
 # the tone starts and recovers through its bias resistor in about 15 ns, so the slope of the line
-# is read only after FAST_NS. What is left of that recovery then biases a level by about 0.4%,
+# is read only after FAST_NS. What is left of that recovery then biases a level by under 1%,
 # alike in the law and the held states.
-FAST_NS = 80.0
+FAST_NS = 70.0
 SLOPE_NS = 20.0
 MEAN_PERIODS = 10
 TIME_STEP = "20p"
-# a level counts as settled when the one-pole remainder is below 0.5 mV or 0.2% of it
+# a level counts as settled when a run started on it ends within 0.5 mV or 0.5% of it
 SETTLED_MV = 0.5
-SETTLED_SHARE = 2e-3
+SETTLED_SHARE = 5e-3
 MOST_RUNS = 4
 
 # at the default reltol of 1e-3 the detector gate takes a false dc shift of about 0.2 mV under

@@ -137,12 +137,13 @@ Set-up and the main job, the whole circuit through its test sequence at typical 
 
     make demo
 
-The tests (unit tests, the sequencer testbench, and `signoff run` on every configuration in
-signoff/, followed by the pending list and the time of each bench):
+The tests (the sequencer testbench, then `signoff run` on every configuration in signoff/ with the
+unit tests beside it, followed by the pending list and the time of each bench and their total):
 
     make check
 
-`.ci/run` installs the Python packages the tests import and calls `make check`. `make sweep`
+`.ci/run` installs pytest into a virtual environment under build/, since the distribution's own
+python3 refuses a plain pip install, and calls `make check` with that environment's Python. `make sweep`
 reruns the sizing sweep (sweep/results.txt). After a sign-off run, `make plots` draws the layout
 pictures and the datasheet's curves, and `make datasheet RUN="..."` types out the datasheet's
 tables (doc/datasheet_tables.rst), both from the files of that run. `make flow` places and routes
