@@ -404,8 +404,9 @@ asynchronously and released synchronously.
      - to the tester
 
 ikalna_seq is placed and routed by the kit's stock OpenROAD flow on sky130hd (flow/run.sh, run
-by ``make flow`` and by the bench flow) in a die of 80 um by 80 um. It holds 166 cells besides
-fill and taps, 34 of them flip-flops, at 41% utilisation. The routed design is timed with the
+by ``make flow`` and by the bench flow) in a die of 80 um by 80 um. In the flow bench of the CI
+run at commit 766b432 it holds 150 cells besides fill and taps, 34 of them flip-flops, at 39%
+utilisation. The routed design is timed with the
 kit's slow Liberty (ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), one corner at a
 time, with a 5% derate on every delay and the flow's own parasitic extraction. Its route
 violations and worst setup and hold slack are the rows route, setup and hold in the table above.
@@ -468,7 +469,8 @@ Layout
        filters mirrored
 
 Each cell is drawn by one Magic Tcl script in layout/ and passes DRC in Magic and KLayout and
-LVS in netgen in its own configuration. The areas are those that ``signoff run`` reports.
+LVS in netgen in its own configuration. The areas are those that ``signoff run`` reported in the CI run
+at commit 766b432.
 
 .. image:: img/ikalna_pair_layout.png
 

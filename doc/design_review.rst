@@ -180,7 +180,9 @@ has the run that now covers it.
        and 1.9022 V (ff_cold), from ``signoff sim signoff/ikalna.toml testgain``. The bench now
        sets vthp to 1.1165 vdd - 0.3559 V - 0.742 mV/K (T - 27 C), which fits those within
        3.7 mV, and states that error beside it. The error moves the threshold pair's common
-       mode, not vthp - vthn.
+       mode, not vthp - vthn. Those readings came from a three-sample extrapolation of a tester
+       line that had far from settled; the held zero state read settled at the pins is 1.6445 V
+       at tt, and the fit is now 1.1255 vdd - 0.3846 V - 0.744 mV/K (T - 27 C), within 3.3 mV.
      - ``sequence`` at every corner, and ``make sequence-mismatch``.
    * - E5
      - testgain's hold run fell to 5 to 14 ps steps while a step was on.

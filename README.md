@@ -30,9 +30,9 @@ inductively degenerated CMOS low noise amplifier", IEEE TCAS-II, 2001).
 ## Results
 
 The figures below come from the `signoff run signoff/ikalna.toml` that `.ci/run` made on a clean
-clone at commit 76b455d on 2026-12-24, at the five corners of the specification (tt; ss and ff at
+clone at commit 766b432 on 2026-12-25, at the five corners of the specification (tt; ss and ff at
 1.62 V and 1.98 V, -40 and 85 C). The drawn core (ikalna_pair, ikalna_bias, ikalna_det) runs
-from its extracted netlist, with capacitance only. ikalna_att, ikalna_cmp and the kit's buffers run
+from its extracted netlist, with capacitance only. ikalna_att, ikalna_cmp and the kit's gates run
 from their schematics, and the column source says which cells carry each figure. Rows marked
 pending are listed in signoff/pending.
 
@@ -40,22 +40,23 @@ pending are listed in signoff/pending.
 |---|---|---|---|---|---|
 | S21 at 2.44 GHz | at least 11 dB | 16.54 dB | 14.52 dB, ss_hot | extracted core | met |
 | noise figure at 2.44 GHz | at most 4.5 dB (3.0 dB at tt, stretch) | 2.14 dB | 2.90 dB, ss_hot | extracted core | met |
-| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -26.4 dB | -19.0 dB, ss_hot | extracted core | met |
+| worst S11, 2.40 to 2.48 GHz | at most -8 dB | -26.4 dB | -19.0 dB, ff_hot | extracted core | met |
 | K, 0.1 to 10 GHz | above 1 | 1.33 | 1.30, ss_cold | extracted core | met |
 | magnitude of delta, 0.1 to 10 GHz | below 1 | 0.887 | 0.892, ss_cold | extracted core | met |
 | supply power, normal operation | at most 15 mW at tt | 8.40 mW | | extracted core | met |
-| power-down current, reference off | at most 2 uA at ff_hot (stretch) | | 0.43 uA, ff_hot | extracted core | met |
-| comparator offset sigma, 30 samples | at most 4 mV | 2.65 mV | 3.20 mV, ff_hot | schematic (ikalna_cmp) | met |
+| power-down current, reference off | at most 2 uA at ff_hot (stretch) | | 0.47 uA, ff_hot | extracted core | met |
+| comparator offset sigma, 30 samples | at most 4 mV | 2.83 mV | 3.93 mV, ff_cold | schematic ikalna_cmp behind the extracted detector | met |
 | detector, vrep - vdet at -19 dBm into rfout | at least 60 mV | 87.5 mV | 79.0 mV, ss_hot | extracted core, schematic ikalna_cmp | met |
-| test-mode S21 less AC S21 | within 1.5 dB | -0.41 dB | -0.64 dB, ss_cold | extracted core, schematic ikalna_att and ikalna_cmp | met |
+| test-mode S21 less AC S21 | within 1.5 dB | -0.29 dB | -0.36 dB, ss_cold | extracted core, schematic ikalna_att and ikalna_cmp | met |
 | whole-circuit result, 60 mV threshold | 10 at tt | 10 | | extracted core, schematic ikalna_att and ikalna_cmp | met |
 | -30 dBm step passes in the whole circuit | at every corner | yes | yes at all five | extracted core, schematic ikalna_att and ikalna_cmp | met |
 | done after start | at most 2000 ns | 1484.7 ns | 1484.8 ns, ss_cold | extracted core, schematic ikalna_att and ikalna_cmp | met |
 | drain load resistance (project row) | at least 300 ohm | 382 ohm | 336 ohm, ss_cold | extracted core | met |
-| threshold pair gain over signal pair (project row) | 0.95 to 1.05 | 1.0002 | 1.0002, every corner | schematic (ikalna_cmp) | met |
+| threshold pair gain over signal pair, vthp 20 mV either side of frep (project row) | 0.95 to 1.05 | 0.970 | 0.959, ff_cold | schematic ikalna_cmp behind the extracted detector | met |
 | 15 dB step loss (project row) | 14.5 to 15.5 dB | 15.00 dB | 14.49 dB, ff_hot | schematic (ikalna_att) | pending |
 | 25 dB step loss (project row) | 24.5 to 25.5 dB | 24.82 dB | 24.56 dB, ff_cold | schematic (ikalna_att) | met |
-| tport to rfin isolation, normal operation (project row) | at least 40 dB | 72.3 dB | 65.9 dB, ss_hot | extracted core, schematic ikalna_att | met |
+| tport to rfin isolation, normal operation (project row) | at least 40 dB | 72.3 dB | 65.9 dB, ss_hot | schematic ikalna_att | met |
+| tport to rfin isolation, a step raised while test_en is low (project rows) | at least 40 dB | 68.2 dB | 62.6 dB, ss_hot | extracted core, schematic ikalna_att and kit gates | met |
 | vdd - v(iref) from a pmos reference (project row) | at least 0.2 V | 0.93 V | 0.70 V, ss_cold | extracted core | met |
 | carrier ripple on frep - fdet (project row) | at most 1 mV | 0.27 mV | 0.35 mV, ff_cold | extracted core | met |
 | strobe kick left at the next decision (project row) | at most 1 mV | 0.27 mV | 0.65 mV, ss_hot | extracted core, schematic ikalna_cmp | met |
@@ -64,21 +65,29 @@ pending are listed in signoff/pending.
 | failed checks of the sequencer testbench around the model | 0 | 0 | | RTL and model in Icarus | met |
 | outputs unknown after reset | 0 | 0 | | RTL and model in Icarus | met |
 | route violations of the sequencer | 0 | 0 | | routed ikalna_seq, sky130hd | met |
-| worst setup slack at slow and fast, 5% derate | at least 0 ns | | 4.19 ns, slow | routed ikalna_seq, sky130hd | met |
-| worst hold slack at slow and fast, 5% derate | at least 0 ns | | 0.101 ns, fast | routed ikalna_seq, sky130hd | met |
+| worst setup slack at slow and fast, 5% derate | at least 0 ns | | 4.59 ns, slow | routed ikalna_seq, sky130hd | met |
+| worst hold slack at slow and fast, 5% derate | at least 0 ns | | 0.096 ns, fast | routed ikalna_seq, sky130hd | met |
 
-That `.ci/run` finished in 1783 s on 8 cores, with every configuration OPEN or PASS. The rows
-and items not met stand in signoff/pending, which reads:
+That `.ci/run` finished in 649 s on 8 cores, with every configuration OPEN or PASS; the time of
+each bench is in doc/runs/ci_times.txt. The rows and items not met stand in signoff/pending, which
+reads:
 
 ```
 ikalna:spec:loss_high       14.49 dB at ff_hot against 14.5 to 15.5, and 15.76 dB at the ff, -40 C, 1.62 V crossing with high resistors (make crossings); the 15 dB step spreads about 1 dB with switch on-resistance, after three attempts (doc/failures.rst)
 plan:detector_target        the plan's 80 mV at ss_hot and ff_hot is missed at ss_hot, 79.0 mV on the extracted core (84.7 mV at ff_hot); the row's 60 mV is met
-plan:testgain_time          testgain takes up to 20 minutes a corner (1171 s in CI at commit 76b455d) against an aim of 8; its steps stay at 20 ps since E5, and the time is the cost of each point of the whole circuit on the extracted core over 4.5 us
 plan:drain_tap_load         the detector divider puts 125 to 140 fF on the cascode drain against an aim of 50 to 100 fF
-circuit:injection_gating    the and2b cells pass att_hi and att_lo gated by pd alone, so a step injects while test_en is low; ikalna_seq never raises a step without test_en, and no row holds the case (found while writing the model)
-plan:detector_bias          on the extracted detector at tt each filter node sits about 0.13 V below vdd behind 166 kohm, near 0.8 uA a branch, where the plan's test-mode section gives about 10 uA and 0.25 V; inferred from the model bench's AC and law runs and not checked further
-plan:reading_window         the plan's test-mode section has the tester read the step whose level lies between 40 and 300 mV; testgain and the datasheet take the high step unless it exceeds 300 mV, with no lower floor, and at tt the model holds 378 mV and 30 mV on the two steps
-model:threshold_fit         the model's zero-input vrep at the pins, with the tester's 10 Mohm, is 1.645 V at tt against 1.654 V from the threshold fit of the sequence bench; the fit is within 3.7 mV of the transistor runs, and the 9 mV moves only the threshold pair's common mode
+review:F2                   no vdd to vss decoupling on the macro, no damped M2 gate bypass and no package bench; K and delta are read to 10 GHz on an ideal ground only
+review:F3                   device ratings are read against vss at tt only (make stress); no stress bench at every corner, no list of rail-held pairs apart (G13) and no table of absolute maximum ratings
+review:G2                   the detector's idle tap devices hold the supply from gate to drain with the drain swing on top; the idle state does not yet remove that DC
+review:F4                   the mirror diode is one finger of M1 (M1 current sigma 7.3% over 30 samples at tt); no mirror bench and no power check of five fingers (G3)
+review:F5                   the datasheet says result[1] means at least 11 dB with the 60 mV threshold; the flip gain at each corner is not printed
+review:F6                   the fault lg_ls_swapped names only the transistor S21, so CI does not show the model's S21 move
+review:F7                   nothing holds the logic bench's committed typical parameters equal to what the model bench makes
+review:F9                   the 25 dB step reads 24.445 dB at sf, 1.62 V, -40 C with low resistors, and that crossing is not in make crossings
+review:F10                  the li resistance of the pair's source and drain islands (about 0.1 dB of NF) is in no NF figure
+review:F11                  the datasheet's step-loss table (testgain, 15.11 dB at tt and 16.00 dB at ss_hot, with the whole LNA at rfin) and the loss rows (the injector alone, 15.00 and 15.47 dB) differ without an explanation
+circuit:comparator_delay    the comparator decides 9.6 to 16.1 ns after the strobe at 30 mV of overdrive (ss_cold slowest, model bench) and ikalna_seq takes the result 20 ns after it; a part within a few mV of the threshold may be taken early (doc/failures.rst)
+plan:low_gain               the low-gain setting of the plan (gain_lo, ikalna_gain, the steered cascode with vsteer, its benches, rows and model, review cases G1, G4 to G6, G8, G9, G11 and G12) is not built
 ```
 
 The datasheet, doc/datasheet.rst, gives every row at every corner with its source, the model
@@ -89,7 +98,7 @@ the mirror finger drawn narrow in ikalna_bias's layout) are each caught by the r
 
 The drawn cells' own configurations pass DRC, LVS and their row: the pair's transit frequency is
 19.9 GHz at 5 mA at worst, the extracted mirror gives M1 4.09 mA at worst from 100 uA, and the
-detector's zero-input frep - fdet is below 0.1 uV at every corner.
+detector's zero-input frep - fdet is below 0.1 uV at every corner (same CI run).
 
 Runs outside CI are recorded in doc/runs with the command that made each:
 
@@ -99,6 +108,7 @@ Runs outside CI are recorded in doc/runs with the command that made each:
 | detector zero-input sigma | `make det-mismatch` | 1.86 mV over 30 samples at tt, extracted detector |
 | crossings | `make crossings` | every row met at seven crossings except the 15 dB step, 15.76 dB at ff, -40 C, 1.62 V with high resistors |
 | pd during the sequence | `make pd-abort` | 00 with done 444.7 ns after start, recorded on the schematics of the first cut |
+| test-mode bench before and after its short runs | the commands in doc/runs/testgain.rst | the test-mode S21 error moved by -0.04 to +0.27 dB at the five corners, since the law is now read at the pins and the high step always; 201 to 222 s a corner in CI, 167 s for ss_hot alone |
 | pair stress against input power | `make stress` | the cascode drain reaches 1.98 V against the substrate at -30.8 dBm at rfin at tt, extracted core |
 
 The sizing sweep behind the match is sweep/results.txt (`make sweep`).
