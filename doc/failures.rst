@@ -225,6 +225,41 @@ Tail bias in the offset bench
    strobe. The bench now holds test_en high from the operating point and presets the sr latch
    cleared, and the nominal offset is under 1 mV at every corner.
 
+Test-mode bench
+---------------
+
+Twenty minutes a corner
+   testgain ran the whole circuit through ikalna_seq for 4.5 us and tabulated the law in a second
+   run of 3.2 us, at 20 ps steps and about 2.5 ms a step on the extracted core, and took up to
+   1202 s a corner. Most of the run waited for the tester line, whose 20 pF settles through the
+   detector's load with a time constant of 2.9 to 4.0 us, and the held readings still leaned on a
+   three-sample extrapolation (243 mV of it for the high step at tt). Each level is now a run of
+   about 90 ns started with the vdet line preset to a trial level. After the tone's fast
+   transient the slope of the level gives the one-pole remainder, a second run started on that
+   estimate gives the line's time constant and shows that the level stays, and a third is made
+   only where it moves by more than 0.5 mV or 0.5%. A corner takes 15 to 16 runs and 201 to 222 s
+   in CI (doc/runs/testgain.rst).
+
+Law at the open filter nodes
+   The law was read at fdet and frep with the pins open, while the tester reads the pins with its
+   10 Mohm on them, which draws current through the detector's load. At ss_hot and -14.58 dBm the
+   open node settles at 248.7 mV and the pins at 241.3 mV, so the former law read 3.0% (0.13 dB)
+   high against the reading it converted. The law is now read at the pins, like the held states.
+
+Solver settings that moved the detector
+   A state run at tt, read at the open filter node after 141 ns, gave 354.9 mV with the default
+   solver and 355.2 mV with KLU, but 344.7 mV with ``bypass=1`` and 350.7 mV with ``trtol=10``,
+   and 367.3 mV at 5 ps steps. Only KLU was kept, in the long transient decks (the detector bench
+   reads 87.521 mV at tt with either solver). The 20 ps steps leave the detector about 3% low
+   against 5 ps, alike in the law and the held states, so the test-mode result keeps it out.
+
+Zero-state vrep from an unsettled line
+   The former hold run read vrep_zero_v as 1.6575 V at tt from a line precharged to the open
+   filter level, 27 mV above the loaded one, and extrapolated over 750 ns of a 3.4 us settling.
+   The settled level at the pins is 1.6445 V, which the model's 1.645 V matches. The sequence
+   bench's threshold fit was redone on the settled levels (1.1255 vdd - 0.3846 V - 0.744 mV/K,
+   within 3.3 mV), and the sequence reads 10 at every corner as before.
+
 Sequencer
 ---------
 

@@ -171,7 +171,7 @@ the sequencer alone. `make sequence-mismatch`, `make det-mismatch`, `make crossi
 | flow | the OpenROAD flow script, settings and constraints of ikalna_seq |
 | layout | one Magic Tcl script for each drawn cell |
 | benches | one ngspice deck for each bench of signoff/ikalna.toml |
-| meas | measurement code: RF figures from the S-parameter and noise data, the test-mode gain and its law, the model's block runs, the pair's stress |
+| meas | measurement code: the one ngspice runner of the command benches, RF figures from the S-parameter and noise data, the test-mode gain and its law, the model's block runs, the pair's stress |
 | tests | unit tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | tools | plots, the datasheet's tables and the time of each bench |
 | sweep | the sizing sweep and its recorded table |
