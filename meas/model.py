@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import bisect
 import cmath
 import math
 import os
@@ -9,6 +8,7 @@ import subprocess
 import sys
 
 import spice
+from spice import window_mean  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LNA = os.path.join(ROOT, "cells", "ikalna_lna.spice")
@@ -613,25 +613,6 @@ def fit_law(points):
             wide = middle
     scale = math.sqrt(narrow * wide)
     return low / (bessel_i0(small / scale) - 1), scale
-
-
-def window_mean(time, values, start, stop):
-    """Trapezoid average over [start, stop], interpolated at both ends."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise BenchError(f"window {start:g} to {stop:g} s lies outside the run")
-
-    def at(moment):
-        index = min(max(bisect.bisect_right(time, moment), 1), len(time) - 1)
-        low, high = time[index - 1], time[index]
-        share = (moment - low) / (high - low) if high > low else 0.0
-        return values[index - 1] + share * (values[index] - values[index - 1])
-
-    inside = range(bisect.bisect_right(time, start), bisect.bisect_left(time, stop))
-    if len(inside) < 4:
-        raise BenchError(f"window {start:g} to {stop:g} s holds too few points")
-    edges = [(start, at(start))] + [(time[k], values[k]) for k in inside] + [(stop, at(stop))]
-    total = sum(0.5 * (a + b) * (tb - ta) for (ta, a), (tb, b) in zip(edges, edges[1:]))
-    return total / (stop - start)
 
 
 def settled(samples):

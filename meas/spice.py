@@ -1,3 +1,4 @@
+import bisect
 import math
 import os
 import re
@@ -85,3 +86,23 @@ def read_columns(path, names, header=False, least=5):
     if len(columns[0]) < least:
         raise SpiceError(f"{path} holds {len(columns[0])} rows")
     return dict(zip(["scale"] + list(names), columns))
+
+
+def window_mean(time, values, start, stop, least=4):
+    """Trapezoid average over [start, stop], interpolated at both ends; least is the number of
+    points that must lie inside."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise SpiceError(f"window {start:g} to {stop:g} s lies outside the run")
+
+    def at(moment):
+        index = min(max(bisect.bisect_right(time, moment), 1), len(time) - 1)
+        low, high = time[index - 1], time[index]
+        share = (moment - low) / (high - low) if high > low else 0.0
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    inside = range(bisect.bisect_right(time, start), bisect.bisect_left(time, stop))
+    if len(inside) < least:
+        raise SpiceError(f"window {start:g} to {stop:g} s holds too few points")
+    edges = [(start, at(start))] + [(time[k], values[k]) for k in inside] + [(stop, at(stop))]
+    total = sum(0.5 * (a + b) * (tb - ta) for (ta, a), (tb, b) in zip(edges, edges[1:]))
+    return total / (stop - start)

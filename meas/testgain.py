@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from law import Law, LawError, write_law  # noqa: E402
-from spice import SpiceError, read_columns, run  # noqa: E402
+from spice import SpiceError, read_columns, run, window_mean  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TONE = 2.44e9
@@ -74,30 +74,21 @@ def tester_line(pin, node):
 
 
 def small_signal_deck(setup):
+    # each step on, with tport from 50 ohm and the rfin termination's current sensed; then the
+    # zero state with the pins on and off, on whose vdet line a test current is set
     copies = ""
-    for name, hi, lo in (("h", "on", "off"), ("l", "off", "on")):
+    for name, hi, lo, pins, driven in (("h", "on", "off", "on", True), ("l", "off", "on", "on", True),
+                                       ("z", "off", "off", "on", False), ("o", "off", "off", "off", False)):
+        tport = (f"vtp_{name} tp_{name} 0 dc 0 ac 1\nrtp_{name} tp_{name} tport_{name} 50\n" if driven
+                 else f"rtp_{name} tport_{name} 0 50\n")
+        rfin = (f"vin_{name} rfin_{name} term_{name} 0\nrin_{name} term_{name} 0 50\n" if driven
+                else f"rin_{name} rfin_{name} 0 50\n")
         copies += f"""
-* {name} step on: tport from 50 ohm, rfin terminated, rfout loaded
-vtp_{name} tp_{name} 0 dc 0 ac 1
-rtp_{name} tp_{name} tport_{name} 50
-vin_{name} rfin_{name} term_{name} 0
-rin_{name} term_{name} 0 50
-rout_{name} rfout_{name} 0 50
+* copy {name}: att_hi {hi}, att_lo {lo}, pins {pins}
+{tport}{rfin}rout_{name} rfout_{name} 0 50
 xref_{name} vdd iref_{name} off bench_iref
 {tester_line(f"det_{name}", f"vdet_{name}")}{tester_line(f"rep_{name}", f"vrep_{name}")}cq_{name} cmp_q_{name} 0 5f
-x{name} vdd 0 rfin_{name} rfout_{name} tport_{name} iref_{name} off on {hi} {lo} off on cmp_q_{name} vthp vthn
-+ vdet_{name} vrep_{name} ikalna
-"""
-    # the zero state, held with the pins on and off, and a test current into the vdet line
-    for name, pins in (("z", "on"), ("o", "off")):
-        copies += f"""
-* zero state, pins {pins}
-rtp_{name} tport_{name} 0 50
-rin_{name} rfin_{name} 0 50
-rout_{name} rfout_{name} 0 50
-xref_{name} vdd iref_{name} off bench_iref
-{tester_line(f"det_{name}", f"vdet_{name}")}{tester_line(f"rep_{name}", f"vrep_{name}")}cq_{name} cmp_q_{name} 0 5f
-x{name} vdd 0 rfin_{name} rfout_{name} tport_{name} iref_{name} off on off off off {pins} cmp_q_{name} vthp vthn
+x{name} vdd 0 rfin_{name} rfout_{name} tport_{name} iref_{name} off on {hi} {lo} off {pins} cmp_q_{name} vthp vthn
 + vdet_{name} vrep_{name} ikalna
 """
     return preamble("ikalna testgain, s21, step losses and the held zero state", setup) + f"""
@@ -208,37 +199,13 @@ def block_means(time, values, start, stop, length):
     with its centre time."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise BenchError(f"window {start:g} to {stop:g} s lies outside the run")
-    means, edge, index = [], start, 0
+    means, edge = [], start
     while edge + length <= stop * (1 + 1e-12):
-        while index + 1 < len(time) and time[index + 1] <= edge:
-            index += 1
-        points = [(edge, at(time, values, edge))]
-        k = index + 1
-        while k < len(time) and time[k] < edge + length:
-            points.append((time[k], values[k]))
-            k += 1
-        points.append((edge + length, at(time, values, edge + length)))
-        if len(points) < 8:
-            raise BenchError(f"block from {edge:g} s holds too few points")
-        area = sum(0.5 * (va + vb) * (tb - ta) for (ta, va), (tb, vb) in zip(points, points[1:]))
-        means.append((edge + length / 2, area / length))
+        means.append((edge + length / 2, window_mean(time, values, edge, edge + length, least=6)))
         edge += length
     if len(means) < 3:
         raise BenchError(f"the window from {start:g} to {stop:g} s holds {len(means)} blocks")
     return means
-
-
-def at(time, values, moment):
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (moment - time[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
 
 
 def line_fit(points):
@@ -282,8 +249,7 @@ def settle(runner, guess, tau):
                     tau = fitted
         final = level + tau * slope
         if abs(final - trial) <= SETTLED_MV * 1e-3 + SETTLED_SHARE * abs(final):
-            return {"level": final, "remainder": final - trial, "runs": count, "power": power,
-                    "replica": replica, "tau": tau}
+            return {"level": final, "runs": count, "power": power, "replica": replica, "tau": tau}
         trial = final
     raise BenchError(f"no settled level after {MOST_RUNS} runs: last trial {trial * 1e3:.4f} mV, "
                      f"run ended at {level * 1e3:.4f} mV")

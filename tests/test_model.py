@@ -108,14 +108,6 @@ def test_settling_extrapolated_from_three_samples():
         model.settled([0.0, 0.1, 0.3])
 
 
-def test_window_mean_of_a_ramp():
-    time = [k * 1e-9 for k in range(101)]
-    values = [2.0 * t for t in time]
-    assert model.window_mean(time, values, 20e-9, 60e-9) == pytest.approx(80e-9, rel=1e-9)
-    with pytest.raises(model.BenchError):
-        model.window_mean(time, values, 50e-9, 200e-9)
-
-
 # nonlinearity and knee
 
 def test_cubic_recovered_about_the_bias():

@@ -98,3 +98,11 @@ def test_columns_without_names(folder):
         spice.read_columns(path, ["current"])
     with pytest.raises(spice.SpiceError, match="no data file"):
         spice.read_columns(os.path.join(folder, "none.txt"), ["current"])
+
+
+def test_window_mean_of_a_ramp():
+    time = [k * 1e-9 for k in range(101)]
+    values = [2.0 * t for t in time]
+    assert spice.window_mean(time, values, 20e-9, 60e-9) == pytest.approx(80e-9, rel=1e-9)
+    with pytest.raises(spice.SpiceError):
+        spice.window_mean(time, values, 50e-9, 200e-9)
