@@ -219,7 +219,8 @@ From -42 dBm up, the largest voltage is the one between the cascode drain and th
 substrate. It reaches 1.98 V at -30.8 dBm, which is the maximum RF input at tt by this
 criterion. Note that the test mode's 15 dB step puts -30 dBm at the LNA input, where this
 voltage is 2.00 V at tt, and that at a 1.98 V supply the drain's quiescent level alone is
-close to 1.98 V. The other corners were not run.
+close to 1.98 V. At the fast corners, at 1.98 V, this voltage is above 1.98 V at the test mode's
+15 dB step as well.
 
 Test mode
 ---------
@@ -255,8 +256,10 @@ the 800 ns between test_en and the first strobe.
 Sequence
 ~~~~~~~~
 
-A rising edge of start begins the sequence. start and pd pass two-flop synchronisers, so the
-first control changes two to three clock cycles after the edge.
+A rising edge of start begins the sequence. start must still be low at the third rising clock
+edge after rst_n rises, and an earlier edge, or start held high through reset, starts no run.
+start and pd pass two-flop synchronisers, so the first control changes two to three clock cycles
+after the edge.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +292,8 @@ first control changes two to three clock cycles after the edge.
 The sequence takes about 75 clock cycles from the start edge (1.5 us). In the whole circuit on the
 extracted core, done rises 1484.7 to 1484.8 ns after start at the five corners, against 2 us
 (row done in the table of rows).
-pd high at any time aborts the sequence to result 00 with done, and a start edge while pd is
-high ends at once with 00 and done, never with the last result.
+pd high during a run, or at a start edge, ends it at once in done with result 00. pd in the
+hold state ends it in done and keeps the result.
 
 Result codes
 ~~~~~~~~~~~~
@@ -307,14 +310,17 @@ Result codes
      - both steps exceed the threshold. A good part may read 11 at cold corners, where the gain
        and the detector's sensitivity are highest.
    * - 00
-     - neither step exceeds the threshold (the gain is below about 11 dB), or the run was
-       aborted by pd.
+     - neither step exceeds the threshold (the gain is below its corner's flip gain), or the
+       run was aborted by pd.
    * - 01
      - only the -40 dBm step exceeds the threshold. This cannot happen in a working part and
        marks a fault in the test path.
 
-A part passes the gain screen when result[1] is 1. With the threshold at 60 mV this bit means at
-least 11 dB of gain at every corner.
+A part passes the gain screen when result[1] is 1. With the threshold at 60 mV, every part of at
+least 11 dB reads result[1] = 1, and so does a part down to its corner's flip gain: 9.5 dB at tt,
+10.8 dB at ss_hot, 9.5 dB at ss_cold, 9.3 dB at ff_hot and 9.5 dB at ff_cold, from the tables
+of the detector law and step losses of the CI run at commit 766b432 (Electrical
+characteristics). The gain itself comes from the DC reading.
 
 DC reading
 ~~~~~~~~~~

@@ -245,9 +245,9 @@ Review of the drawn core
 ------------------------
 
 The landed design with its core drawn and extracted was reviewed in the same way. The cases below
-are those that the work on the sign-off's time and the test mode's benches took up. The others
-(F2 to F7, F9 to F11) wait for the package, ratings and low-gain work and are listed in
-signoff/pending.
+are those that the work on the sign-off's time, the test mode's benches and the datasheet took
+up. The others (F2 to F4, F6, F7, F9 to F11), which wait for the package, ratings and low-gain
+work, and what remains of F5 are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +270,11 @@ signoff/pending.
        tests run beside the whole circuit's sign-off.
      - CI prints each bench's time and the total (tools/bench_times.py); the times are recorded
        in doc/runs/ci_times.txt and doc/runs/testgain.rst.
+   * - F5
+     - The datasheet said result[1] means at least 11 dB; at 60 mV it flips at 9.3 to 10.8 dB.
+     - major
+     - The datasheet states each corner's flip gain; the 11 dB threshold is pending.
+     - Law and step-loss tables, CI at commit 766b432.
    * - F8
      - The offset bench set the signal pair 0.15 to 0.35 V below vdd, while the zero-input frep
        sits 62 mV below vdd at ff_cold, and it placed vthp at the signal pair's level, so the

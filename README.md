@@ -80,7 +80,7 @@ review:F2                   no vdd to vss decoupling on the macro, no damped M2 
 review:F3                   device ratings are read against vss at tt only (make stress); no stress bench at every corner, no list of rail-held pairs apart (G13) and no table of absolute maximum ratings
 review:G2                   the detector's idle tap devices hold the supply from gate to drain with the drain swing on top; the idle state does not yet remove that DC
 review:F4                   the mirror diode is one finger of M1 (M1 current sigma 7.3% over 30 samples at tt); no mirror bench and no power check of five fingers (G3)
-review:F5                   the datasheet says result[1] means at least 11 dB with the 60 mV threshold; the flip gain at each corner is not printed
+review:F5                   no bench prints the flip gain at each corner (the datasheet's come from its law and step-loss tables), and the single threshold that makes result[1] mean at least 11 dB is not stated
 review:F6                   the fault lg_ls_swapped names only the transistor S21, so CI does not show the model's S21 move
 review:F7                   nothing holds the logic bench's committed typical parameters equal to what the model bench makes
 review:F9                   the 25 dB step reads 24.445 dB at sf, 1.62 V, -40 C with low resistors, and that crossing is not in make crossings
